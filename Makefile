@@ -1,0 +1,66 @@
+CORNER ?= tt
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)
+
+RTL := rtl/prbs_gen.sv rtl/regs.sv rtl/ser32to16.sv rtl/lane_logic.sv
+BUILD := build
+
+.PHONY: all build rtl cable codes test lane signoff eye train logic pnr layout datasheet sweep clean
+
+all: build
+
+# BUILD FROM SOURCE
+build: rtl cable
+
+rtl: $(BUILD)/cosim/lane_cosim.vvp $(BUILD)/rtl/synth.log
+
+$(BUILD)/cosim/lane_cosim.vvp: $(RTL) rtl/lane_cosim.sv
+	mkdir -p $(BUILD)/cosim
+	iverilog -g2012 -Wall -o $@ -s lane_cosim $^
+
+$(BUILD)/rtl/synth.log: $(RTL)
+	mkdir -p $(BUILD)/rtl
+	yosys -q -l $@ -p "read_slang --top lane_logic $(RTL); synth -top lane_logic; check -assert; stat"
+
+# The committed cable netlists must equal what the generator writes now.
+cable:
+	mkdir -p $(BUILD)/cable
+	$(PYTHON) tools/gen_cable.py --spice $(BUILD)/cable --plot $(BUILD)/cable/channel_loss.png
+	diff -q $(BUILD)/cable/cable15.spice spice/cable15.spice
+	diff -q $(BUILD)/cable/cable18.spice spice/cable18.spice
+
+codes:
+	signoff sim signoff/lane.toml pulses --corner tt
+	$(PYTHON) tools/write_codes.py build/signoff/lane.sim.pulses/spec/pulses/tt/codes.json codes/taps_tt.toml
+
+# TESTS
+test:
+	$(PYTHON) -m pytest -q tests
+
+# SIGN-OFF AND BENCHES
+lane:
+	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+signoff:
+	signoff run signoff/lane.toml
+
+eye train:
+	@echo "make $@: the statistical model is not built yet (signoff/pending lists it)"; exit 1
+
+logic:
+	@echo "make logic: the logic bench with both loops closed around the model is not built yet (signoff/pending lists it)"; exit 1
+
+pnr:
+	@echo "make pnr: the stock OpenROAD flow script of the logic is not built yet (signoff/pending lists it)"; exit 1
+
+layout:
+	@echo "make layout: the drawn mux, driver and termination block is not built yet (signoff/pending lists it)"; exit 1
+
+datasheet:
+	@echo "make datasheet: the datasheet generator is not built yet; doc/datasheet.md is written from the runs it names"; exit 1
+
+sweep:
+	@echo "make sweep: the longer sweeps are not built yet (signoff/pending lists them)"; exit 1
+
+clean:
+	rm -rf $(BUILD)

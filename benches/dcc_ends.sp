@@ -1,0 +1,178 @@
+dcc_ends: divider chain at both DCC end codes with 45% and 55% input duty
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/clkrx.spice
+.include ../spice/dcc_delay.spice
+.include ../spice/clkbuf.spice
+.include ../spice/div2.spice
+
+.param vdd=1.8
+.param duty_in=0.45
+.param period=781.25p
+.param edge=60p
+.param vswing=0.8
+
+* SUPPLY
+vsup vdd 0 {vdd}
+
+* CLOCK SOURCE
+* floating differential source through 50 ohm per side, 400 mVppd at the pins
+vclk sp sn pulse({-vswing/2} {vswing/2} 200p {edge} {edge} {duty_in*period-edge} {period})
+rsp sp ckin_p 50
+rsn sn ckin_n 50
+
+* CODE INPUTS
+* set from the control loop
+vc0 code0 0 dc 0
+vc1 code1 0 dc 0
+vc2 code2 0 dc 0
+vc3 code3 0 dc 0
+vc4 code4 0 dc 0
+vc5 code5 0 dc 0
+vc6 code6 0 dc 0
+
+* RESET
+* asserted for the first 4 ns, then released
+vrst rst 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
+
+* CLOCK PATH
+xrx ckin_p ckin_n ck ckb vdd 0 clkrx
+xdcc ck ckb code0 code1 code2 code3 code4 code5 code6 dout doutb vdd 0 dcc_delay
+xbuf dout doutb ck_mux ckb_mux ck_ret ckb_ret ck_div vdd 0 clkbuf
+
+* DIVIDER CHAIN
+xd1 ck_div rst q640 q640b vdd 0 div2
+xd2 q640 rst q320 q320b vdd 0 div2
+xd3 q320 rst q160 q160b vdd 0 div2
+xd4 q160 rst q80 q80b vdd 0 div2
+
+* MUX CLOCK LOADS
+* each cml_mux clock pin taken as two W=4 L=0.15 gates and 10 fF of wire
+xg1 0 ck_mux 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw1 ck_mux 0 30f
+xg2 0 ckb_mux 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw2 ckb_mux 0 30f
+
+* RETIME AND DIVIDER OUTPUT LOADS
+* Flip-flop clocks of the retime block, then the tree, flip-flop row and
+* logic clock pins with their wire, as estimates.
+cret ck_ret 0 40f
+cretb ckb_ret 0 40f
+c640 q640 0 26f
+c320 q320 0 52f
+c160 q160 0 150f
+c80 q80 0 40f
+
+.control
+set num_threads=1
+op
+* persistent values live in the const plot, which every plot can read
+let vsup_level = v(vdd)
+setplot const
+let vhi = op1.vsup_level
+let vmid = vhi/2
+let tclk = 781.25e-12
+let tolerance = tclk/4
+let failures = 0
+let short_phase = 1
+let run = 0
+
+foreach duty 0.45 0.55
+  foreach code 0 127
+    alterparam duty_in = $duty
+    reset
+    let rest = $code
+    let bit = 0
+    while bit < 7
+      let level = vhi*(rest - 2*floor(rest/2))
+      let rest = floor(rest/2)
+      alter vc$&bit dc = $&level
+      let bit = bit + 1
+    end
+    save v(ck_mux) v(ck_div) v(q640) v(q320) v(q160) v(q80)
+    tran 2p 70n 0 4p
+
+    * CK_MUX PHASES
+    let shortest = 1
+    let misses = 0
+    let k = 1
+    while k <= 8
+      let tr = -1
+      let tf = -1
+      let tn = -1
+      meas tran tr when v(ck_mux)=$&vmid rise=$&k td=20n
+      meas tran tf when v(ck_mux)=$&vmid fall=1 td=$&tr
+      meas tran tn when v(ck_mux)=$&vmid rise=1 td=$&tf
+      if tr < 0 or tf < 0 or tn < 0
+        let misses = misses + 1
+      end
+      if tf - tr < shortest
+        let shortest = tf - tr
+      end
+      if tn - tf < shortest
+        let shortest = tn - tf
+      end
+      let k = k + 1
+    end
+
+    * DIVIDED CLOCKS
+    * Over the window from 30 ns each output must show whole periods of
+    * exactly 2, 4, 8 and 16 clock periods (two periods of the 80 MHz
+    * output), each within a quarter of a clock period.
+    let bad = 0
+    let ratio = 2
+    foreach node q640 q320 q160 q80
+      let cycles = 32/ratio
+      let t0 = -1
+      meas tran t0 when v($node)=$&vmid rise=1 td=30n
+      if t0 < 0
+        let bad = bad + 1
+      end
+      let j = 1
+      while j <= cycles
+        let ta = -1
+        let tb = -1
+        let j2 = j + 1
+        meas tran ta when v($node)=$&vmid rise=$&j td=30n
+        meas tran tb when v($node)=$&vmid rise=$&j2 td=30n
+        if ta < 0 or tb < 0
+          let bad = bad + 1
+        else
+          if abs(tb - ta - ratio*tclk) > tolerance
+            let bad = bad + 1
+          end
+        end
+        let j = j + 1
+      end
+      let ratio = ratio*2
+    end
+
+    set run_short = "$&shortest"
+    set run_misses = "$&misses"
+    set run_bad = "$&bad"
+    set run_plot = $curplot
+    setplot const
+    destroy $run_plot
+    let run_short_ps = 1e12*$run_short
+    echo "run duty_in=$duty code=$code: shortest ck_mux phase $&run_short_ps ps, divider faults $run_bad"
+    if $run_misses > 0
+      echo "dcc_ends: ck_mux measurement did not run"
+      quit 1
+    end
+    if $run_short < short_phase
+      let short_phase = $run_short
+    end
+    if $run_bad > 0
+      let failures = failures + 1
+    end
+    let run = run + 1
+  end
+end
+
+let dcc_ends_short_phase_ps = 1e12*short_phase
+let dcc_ends_failures = failures
+let dcc_ends_runs = run
+echo "dcc_ends_short_phase_ps = $&dcc_ends_short_phase_ps"
+echo "dcc_ends_failures = $&dcc_ends_failures"
+echo "dcc_ends_runs = $&dcc_ends_runs"
+.endc
+.end

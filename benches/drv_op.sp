@@ -1,0 +1,171 @@
+driver operating point at the lowest output, all codes full
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/cml_mux.spice
+.include ../spice/drv_tap.spice
+.include ../spice/term.spice
+.include ../spice/bias.spice
+.include ../spice/pad.spice
+.include ../spice/driver.spice
+
+.param vdd=1.8
+
+* SUPPLY AND REFERENCE
+vsup vdd 0 {vdd}
+iref vdd iref 100u
+
+* STATIC DATA
+* main sends 1 while pre and post send 0, so all three taps pull txn
+vck ck_s 0 {vdd}
+vckb ckb_s 0 0
+vmain_e main_e_s 0 {vdd}
+vmain_o main_o_s 0 {vdd}
+vpre_e pre_e_s 0 0
+vpre_o pre_o_s 0 0
+vpost_e post_e_s 0 0
+vpost_o post_o_s 0 0
+rck ck_s ck 25
+rckb ckb_s ckb 25
+rmain_e main_e_s main_e 200
+rmain_o main_o_s main_o 200
+rpre_e pre_e_s pre_e 200
+rpre_o pre_o_s pre_o 200
+rpost_e post_e_s post_e 200
+rpost_o post_o_s post_o 200
+
+* TAP CODES, ALL FULL
+vcode on 0 {vdd}
+
+* TERMINATION CODE, SET BY THE SEARCH BELOW
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+
+xdut pre_e pre_o main_e main_o post_e post_o ck ckb on on on on on on on on on on on on on on on t0 t1 t2 t3 iref txp txn vdd 0 driver
+xpadp txp pinp vdd 0 pad
+xpadn txn pinn vdd 0 pad
+rload pinp pinn 100
+
+* TERMINATION REPLICA FOR THE TRIM SEARCH
+* the same cell, each side held 0.3 V below the supply
+vrp rp 0 {vdd-0.3}
+vrn rn 0 {vdd-0.3}
+xrep rp rn t0 t1 t2 t3 vdd 0 term
+
+.control
+set num_threads=1
+
+* TRIM SEARCH
+* picks the code whose DC resistance is nearest 50 ohm per side, as the termination loop does against REXT
+op
+let vv = v(vdd)
+set vvs = $&vv
+set best = -1
+set besterr = 1e9
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let x0 = $vvs * ($k - 2*floor($k/2))
+  let x1 = $vvs * (floor($k/2) - 2*floor($k/4))
+  let x2 = $vvs * (floor($k/4) - 2*floor($k/8))
+  let x3 = $vvs * floor($k/8)
+  alter vt0 dc = $&x0
+  alter vt1 dc = $&x1
+  alter vt2 dc = $&x2
+  alter vt3 dc = $&x3
+  op
+  let err = abs(0.3 / abs(i(vrp)) - 50)
+  if err < $besterr
+    set besterr = $&err
+    set best = $k
+  end
+end
+if $best < 0
+  echo "trim search found no code"
+  quit 1
+end
+let x0 = $vvs * ($best - 2*floor($best/2))
+let x1 = $vvs * (floor($best/2) - 2*floor($best/4))
+let x2 = $vvs * (floor($best/4) - 2*floor($best/8))
+let x3 = $vvs * floor($best/8)
+alter vt0 dc = $&x0
+alter vt1 dc = $&x1
+alter vt2 dc = $&x2
+alter vt3 dc = $&x3
+
+* OPERATING POINT
+op
+let rterm = 0.3 / abs(i(vrp))
+echo "term_code = $best"
+echo "term_ohm = $&rterm"
+
+* main drives 1, so its on device is xm1 (drain txn); pre and post drive 0, so theirs is xm2 (drain txn through the swap)
+let main_vgd_on = v(xdut.main_p) - v(txn)
+let main_vgs_off = v(xdut.main_n) - v(xdut.xtap_main.tail)
+let main_vth_on = @m.xdut.xtap_main.xm1.msky130_fd_pr__nfet_01v8_lvt[vth]
+let main_vth_off = @m.xdut.xtap_main.xm2.msky130_fd_pr__nfet_01v8_lvt[vth]
+let main_tail = v(xdut.xtap_main.tail)
+let post_vgd_on = v(xdut.post_n) - v(txn)
+let post_vgs_off = v(xdut.post_p) - v(xdut.xtap_post.tail)
+let post_vth_on = @m.xdut.xtap_post.xm2.msky130_fd_pr__nfet_01v8_lvt[vth]
+let post_vth_off = @m.xdut.xtap_post.xm1.msky130_fd_pr__nfet_01v8_lvt[vth]
+let post_tail = v(xdut.xtap_post.tail)
+let pre_vgd_on = v(xdut.pre_n) - v(txn)
+let pre_vgs_off = v(xdut.pre_p) - v(xdut.xtap_pre.tail)
+let pre_vth_on = @m.xdut.xtap_pre.xm2.msky130_fd_pr__nfet_01v8_lvt[vth]
+let pre_vth_off = @m.xdut.xtap_pre.xm1.msky130_fd_pr__nfet_01v8_lvt[vth]
+let pre_tail = v(xdut.xtap_pre.tail)
+
+* off-device leakage as a share of each tail
+let main_off_pct = 100 * abs(@m.xdut.xtap_main.xm2.msky130_fd_pr__nfet_01v8_lvt[id]) / abs(@m.xdut.xtap_main.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
+let post_off_pct = 100 * abs(@m.xdut.xtap_post.xm1.msky130_fd_pr__nfet_01v8_lvt[id]) / abs(@m.xdut.xtap_post.xm2.msky130_fd_pr__nfet_01v8_lvt[id])
+let pre_off_pct = 100 * abs(@m.xdut.xtap_pre.xm1.msky130_fd_pr__nfet_01v8_lvt[id]) / abs(@m.xdut.xtap_pre.xm2.msky130_fd_pr__nfet_01v8_lvt[id])
+let main_ma = 1000 * abs(@m.xdut.xtap_main.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
+let post_ma = 1000 * abs(@m.xdut.xtap_post.xm2.msky130_fd_pr__nfet_01v8_lvt[id])
+let pre_ma = 1000 * abs(@m.xdut.xtap_pre.xm2.msky130_fd_pr__nfet_01v8_lvt[id])
+
+let out_low = v(txn)
+let out_high = v(txp)
+let gate_high = v(xdut.main_p)
+let gate_low = v(xdut.main_n)
+
+echo "tap_main_vgd_on = $&main_vgd_on"
+echo "tap_main_vth_on = $&main_vth_on"
+echo "tap_main_vgs_off = $&main_vgs_off"
+echo "tap_main_vth_off = $&main_vth_off"
+echo "tap_main_tail_v = $&main_tail"
+echo "tap_main_off_pct = $&main_off_pct"
+echo "tap_main_ma = $&main_ma"
+echo "tap_post_vgd_on = $&post_vgd_on"
+echo "tap_post_vth_on = $&post_vth_on"
+echo "tap_post_vgs_off = $&post_vgs_off"
+echo "tap_post_vth_off = $&post_vth_off"
+echo "tap_post_tail_v = $&post_tail"
+echo "tap_post_off_pct = $&post_off_pct"
+echo "tap_post_ma = $&post_ma"
+echo "tap_pre_vgd_on = $&pre_vgd_on"
+echo "tap_pre_vth_on = $&pre_vth_on"
+echo "tap_pre_vgs_off = $&pre_vgs_off"
+echo "tap_pre_vth_off = $&pre_vth_off"
+echo "tap_pre_tail_v = $&pre_tail"
+echo "tap_pre_off_pct = $&pre_off_pct"
+echo "tap_pre_ma = $&pre_ma"
+echo "out_low_v = $&out_low"
+echo "out_high_v = $&out_high"
+echo "gate_high_v = $&gate_high"
+echo "gate_low_v = $&gate_low"
+
+* HEADROOM MARGINS
+* on device VGD at most Vth, off device VGS at most Vth - 0.1 V
+let main_vgd_margin = main_vth_on - main_vgd_on
+let main_vgs_margin = main_vth_off - 0.1 - main_vgs_off
+echo "tap_main_vgd_margin_v = $&main_vgd_margin"
+echo "tap_main_vgs_margin_v = $&main_vgs_margin"
+let post_vgd_margin = post_vth_on - post_vgd_on
+let post_vgs_margin = post_vth_off - 0.1 - post_vgs_off
+echo "tap_post_vgd_margin_v = $&post_vgd_margin"
+echo "tap_post_vgs_margin_v = $&post_vgs_margin"
+let pre_vgd_margin = pre_vth_on - pre_vgd_on
+let pre_vgs_margin = pre_vth_off - 0.1 - pre_vgs_off
+echo "tap_pre_vgd_margin_v = $&pre_vgd_margin"
+echo "tap_pre_vgs_margin_v = $&pre_vgs_margin"
+.endc
+.end

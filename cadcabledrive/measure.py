@@ -1,0 +1,188 @@
+from typing import NamedTuple
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+class Alignment(NamedTuple):
+    errors: int
+    bits: int
+    latency: int  # whole UIs after t_start
+    phase: float  # sampling point in the UI, 0 to 1
+
+
+class Eye(NamedTuple):
+    height_mv: float
+    width_ui: float
+    phase: float  # best phase in the UI after latency
+
+
+def _check_waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("t and v must be 1-D arrays of the same length, at least 2 points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform has values that are not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time must increase strictly")
+    return t, v
+
+
+def _check_bits(bits, n_bits):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError("bits must be a 1-D sequence of 0 and 1")
+    if n_bits < 1 or bits.size < n_bits:
+        raise MeasureError(f"{n_bits} bits asked for, {bits.size} given")
+    return bits[:n_bits].astype(bool)
+
+
+def _sample(t, v, times):
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise MeasureError(
+            f"waveform covers {t[0]:.6g} to {t[-1]:.6g} s, the bits need "
+            f"{times.min():.6g} to {times.max():.6g} s")
+    return np.interp(times, t, v)
+
+
+def _inner_opening(samples, ones, valid=None):
+    """Lowest one minus highest zero along the last axis."""
+    ones_mask = ones if valid is None else ones & valid
+    zeros_mask = ~ones if valid is None else ~ones & valid
+    lowest_one = np.where(ones_mask, samples, np.inf).min(axis=-1)
+    highest_zero = np.where(zeros_mask, samples, -np.inf).max(axis=-1)
+    return lowest_one - highest_zero
+
+
+def _plateau_centre(score, best):
+    """Middle of the run of equal best scores that holds index best."""
+    level = score[best]
+    tolerance = 1e-9 * max(abs(level), 1e-12)
+    first = best
+    while first > 0 and abs(score[first - 1] - level) <= tolerance:
+        first -= 1
+    last = best
+    while last < score.size - 1 and abs(score[last + 1] - level) <= tolerance:
+        last += 1
+    return (first + last) // 2
+
+
+def align_and_count(t, v, sent_bits, ui, t_start, n_bits, threshold=0.0,
+                    max_lag_bits=64, min_lag_bits=0, latency=None, phase_steps=32):
+    """Find latency and sampling phase of a differential waveform, then count bit errors.
+
+    Sent bit k is sampled at t_start + (k + latency + phase) * ui. The search
+    covers whole-UI latencies from min_lag_bits to max_lag_bits (or only
+    `latency` when it is given) and phase_steps phases in each UI. It takes
+    the fewest errors and, among those, the widest opening of the correctly
+    decided bits. Polarity is never searched, so an inverted signal fails.
+    """
+    t, v = _check_waveform(t, v)
+    sent = _check_bits(sent_bits, n_bits)
+    if not ui > 0:
+        raise MeasureError(f"ui must be positive, got {ui}")
+    if latency is not None:
+        min_lag_bits = max_lag_bits = int(latency)
+    if min_lag_bits < 0 or max_lag_bits < min_lag_bits:
+        raise MeasureError(f"bad latency window {min_lag_bits} to {max_lag_bits}")
+    if phase_steps < 2:
+        raise MeasureError("phase_steps must be at least 2")
+
+    # sample every offset
+    offsets = np.arange(min_lag_bits * phase_steps, (max_lag_bits + 1) * phase_steps) / phase_steps
+    times = t_start + (offsets[:, None] + np.arange(n_bits)[None, :]) * ui
+    samples = _sample(t, v, times)
+
+    # errors and opening per offset
+    decided = samples > threshold
+    errors = np.count_nonzero(decided != sent[None, :], axis=1)
+    opening = _inner_opening(samples, sent[None, :], valid=decided == sent[None, :])
+
+    fewest = errors.min()
+    score = np.where(errors == fewest, opening, -np.inf)
+    if np.isfinite(score.max()):
+        best = _plateau_centre(score, int(np.argmax(score)))
+    else:
+        best = int(np.argmax(errors == fewest))
+    offset = offsets[best]
+    whole = int(np.floor(offset + 1e-9))
+    return Alignment(int(errors[best]), int(n_bits), whole, float(offset - whole))
+
+
+def eye(t, v, bits, ui, t_start, latency, phase, phase_steps=128):
+    """Inner eye of the waveform folded on the UI, from the known bits.
+
+    The height (mV, v in volts) is the largest of lowest-one minus
+    highest-zero over the phases within half a UI of `phase`. The width
+    (UI) is the contiguous span around that best phase where the opening
+    stays positive, with its ends interpolated between phase steps.
+    """
+    t, v = _check_waveform(t, v)
+    ones = _check_bits(bits, np.size(bits))
+    if ones.all() or not ones.any():
+        raise MeasureError("bits must hold both ones and zeros")
+    if not ui > 0:
+        raise MeasureError(f"ui must be positive, got {ui}")
+    if phase_steps < 8:
+        raise MeasureError("phase_steps must be at least 8")
+
+    # opening over one UI around the given phase
+    phases = phase + np.arange(-phase_steps // 2, phase_steps // 2 + 1) / phase_steps
+    times = t_start + (latency + phases[:, None] + np.arange(ones.size)[None, :]) * ui
+    opening = _inner_opening(_sample(t, v, times), ones[None, :])
+
+    best = int(np.argmax(opening))
+    best = _plateau_centre(opening, best)
+    height = opening[best]
+    if height <= 0:
+        return Eye(1e3 * float(height), 0.0, float(phases[best]))
+
+    # walk out to the zero crossings
+    step = 1.0 / phase_steps
+    left = best
+    while left > 0 and opening[left - 1] > 0:
+        left -= 1
+    right = best
+    while right < opening.size - 1 and opening[right + 1] > 0:
+        right += 1
+    low = phases[left]
+    if left > 0:
+        low -= step * opening[left] / (opening[left] - opening[left - 1])
+    high = phases[right]
+    if right < opening.size - 1:
+        high += step * opening[right] / (opening[right] - opening[right + 1])
+    width = min(high - low, 1.0)
+    return Eye(1e3 * float(height), float(width), float(phases[best]))
+
+
+def power_mw(t, i_supply, vdd, t0, t1):
+    """Average power (mW) delivered by a supply source over t0 to t1.
+
+    i_supply is the source current as ngspice gives it, flowing from the +
+    node through the source, so a supply that delivers power has a negative
+    current. A net positive current means the wrong vector or sign was
+    passed, and it raises rather than giving a power of the wrong sign.
+    """
+    t, i_supply = _check_waveform(t, i_supply)
+    if not vdd > 0:
+        raise MeasureError(f"vdd must be positive, got {vdd}")
+    if not t1 > t0:
+        raise MeasureError(f"empty window {t0} to {t1}")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"window {t0:.6g} to {t1:.6g} s is outside the data {t[0]:.6g} to {t[-1]:.6g} s")
+
+    # trapezoid with interpolated window ends
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    current = np.interp(times, t, i_supply)
+    charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(times))
+    average = charge / (t1 - t0)
+    if average > 0:
+        raise MeasureError(
+            f"supply current averages +{average:.6g} A, so the source absorbs power; "
+            "pass the current of the supply source itself (negative when it delivers)")
+    return -1e3 * vdd * average

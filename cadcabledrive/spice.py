@@ -1,0 +1,61 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+# Settings of the kit's own ngspice start-up, which a deck run outside signoff's folder lacks.
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation interrupted|doanalyses:.*aborted|"
+                     r"could not find a valid modelname|unknown subckt|no such vector",
+                     re.IGNORECASE | re.MULTILINE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def check_log(text, name="ngspice"):
+    match = FAILURE.search(text)
+    if match:
+        line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
+        raise SpiceError(f"{name}: {line.strip()}")
+
+
+def run(run_dir, name, deck_text, timeout_s=3600):
+    run_dir = Path(run_dir)
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    deck = run_dir / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = run_dir / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,
+                                cwd=run_dir, timeout=timeout_s)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    check_log(text, name)
+    return text
+
+
+def echoed(text, tag, fields):
+    """Rows of numbers that a deck printed as 'tag a b ...'; raises when none are there."""
+    rows = []
+    for line in text.splitlines():
+        parts = line.split()
+        if parts and parts[0] == tag:
+            if len(parts) != fields + 1:
+                raise SpiceError(f"garbled line: {line.strip()}")
+            try:
+                row = [float(part) for part in parts[1:]]
+            except ValueError as error:
+                raise SpiceError(f"garbled line: {line.strip()}") from error
+            if not all(math.isfinite(value) for value in row):
+                raise SpiceError(f"not a finite number: {line.strip()}")
+            rows.append(row)
+    if not rows:
+        raise SpiceError(f"no '{tag}' lines in the log")
+    return rows

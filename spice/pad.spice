@@ -1,0 +1,16 @@
+.subckt pad core pin vdd vss
+
+* ESD to ground, cathode on the pin
+xdn vss pin sky130_fd_pr__diode_pw2nd_05v5 area=80 perim=110
+* ESD to supply, anode on the pin
+xdp pin vdd sky130_fd_pr__diode_pd2nw_05v5 area=80 perim=110
+
+* pad metal estimate, 60 x 60 um top metal over substrate
+Cpad pin vss 60f
+
+* wire estimate, top-metal strap from the pad to the driver
+Rw core pin 0.3
+* wire estimate
+Cwcore core vss 10f
+
+.ends pad
