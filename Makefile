@@ -56,8 +56,10 @@ pnr:
 layout:
 	@echo "make layout: the drawn mux, driver and termination block is not built yet (signoff/pending lists it)"; exit 1
 
+# doc/results.md from the last whole sign-off run; RUN names that run.
+RUN ?= the last signoff run of signoff/lane.toml in this tree
 datasheet:
-	@echo "make datasheet: the datasheet generator is not built yet; doc/datasheet.md is written from the runs it names"; exit 1
+	$(PYTHON) tools/datasheet.py build/signoff/lane doc/results.md "$(RUN)"
 
 sweep:
 	@echo "make sweep: the longer sweeps are not built yet (signoff/pending lists them)"; exit 1

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 
-import os
-import resource
 import subprocess
 import sys
 import tomllib
@@ -16,20 +14,17 @@ from cadcabledrive import measure, prbs, spice, waveform  # noqa: E402
 
 UI = 1.0 / 2.56e9
 CK_PERIOD = 2 * UI
-RTL = ["rtl/prbs_gen.sv", "rtl/regs.sv", "rtl/ser32to16.sv", "rtl/lane_logic.sv", "rtl/lane_cosim.sv"]
+T_CK160 = 8 * CK_PERIOD
+RTL = ["rtl/prbs_gen.sv", "rtl/regs.sv", "rtl/ser32to16.sv", "rtl/lane_logic.sv", "benches/lane_words_tb.sv"]
 LEVELS = ["spice/ser16to2.spice", "spice/driver.spice", "spice/lane.spice"]
+CODE_WIDTHS = {"pre": 5, "main": 5, "post": 5, "term": 4, "dcc": 7}
 
 # RUN LENGTH
-T_DATA = 85e-9          # far-end data valid from here on (reset, pipeline fill and cable delay)
+T_FIRST_EDGE = 3.3e-9   # expected first ck160 edge after reset; the run measures the real one
+LAUNCH_MARGIN = 1.5e-9  # least distance between a word change at the flip-flop row and a ck160 edge
+T_DATA = 72e-9          # far-end data valid from here on (reset, pipeline fill and cable delay)
 N_BITS = 130            # compared bits, more than one PRBS7 period
 T_STOP = T_DATA + (N_BITS + 6) * UI
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"lane: {name} is not set; run this bench through signoff")
-    return value
 
 
 def load_codes():
@@ -40,8 +35,8 @@ def load_codes():
     return codes
 
 
-def build_logic(run_dir, codes):
-    vvp = run_dir / "lane_cosim.vvp"
+def logic_words(run_dir, codes):
+    vvp = run_dir / "lane_words.vvp"
     params = {
         "TAP_PRE_RESET": codes["taps"]["pre"],
         "TAP_MAIN_RESET": codes["taps"]["main"],
@@ -49,24 +44,68 @@ def build_logic(run_dir, codes):
         "TERM_RESET": codes["term"]["code"],
         "DCC_RESET": codes["dcc"]["code"],
     }
-    command = ["iverilog", "-g2012", "-o", str(vvp), "-s", "lane_cosim"]
-    command += [f"-Plane_cosim.{key}={value}" for key, value in params.items()]
+    command = ["iverilog", "-g2012", "-o", str(vvp), "-s", "lane_words"]
+    command += [f"-Plane_words.{key}={value}" for key, value in params.items()]
     command += [str(ROOT / path) for path in RTL]
     subprocess.run(command, check=True)
-    return vvp
+    text = subprocess.run(["vvp", "-n", str(vvp)], check=True, capture_output=True, text=True).stdout
+    (run_dir / "lane_words.log").write_text(text)
+
+    words, registers = [], None
+    for line in text.splitlines():
+        parts = line.split()
+        if parts[:1] == ["word"]:
+            if len(parts) != 3 or int(parts[1]) != len(words) or any(mark in parts[2] for mark in "xzXZ"):
+                raise SystemExit(f"lane: bad word line from the logic: {line}")
+            words.append(int(parts[2], 16))
+        elif parts[:1] == ["codes"]:
+            if len(parts) != 6:
+                raise SystemExit(f"lane: bad codes line from the logic: {line}")
+            registers = dict(zip(CODE_WIDTHS, (int(part) for part in parts[1:])))
+    if not words or registers is None:
+        raise SystemExit("lane: the logic printed no words or no codes")
+    return words, registers
+
+
+def word_changes(words):
+    # Word k reaches the flip-flop row in the middle of the ck160 cycle before edge k.
+    return [T_FIRST_EDGE + (index - 0.5) * T_CK160 for index in range(1, len(words))]
+
+
+def word_sources(words, changes, vdd, edge=80e-12):
+    lines = []
+    for bit in range(16):
+        levels = [(word >> bit) & 1 for word in words]
+        points = [(0.0, levels[0] * vdd)]
+        for index, when in enumerate(changes, start=1):
+            if levels[index] != levels[index - 1]:
+                points.append((when - edge / 2, levels[index - 1] * vdd))
+                points.append((when + edge / 2, levels[index] * vdd))
+        text = " ".join(f"{when:.6e} {level:.4g}" for when, level in points)
+        lines.append(f"vw{bit} sw{bit} 0 pwl({text})")
+        lines.append(f"rw{bit} sw{bit} w{bit} 300")
+    return "\n".join(lines)
 
 
 def bus(prefix, width):
     return " ".join(f"{prefix}{bit}" for bit in range(width))
 
 
-def lane_deck(run_dir, vvp, header, netlist):
-    vdd = float(env("SIGNOFF_VDD"))
+def lane_deck(run_dir, vdd, words, changes, registers, header, netlist):
     levels = "\n".join(f".include {ROOT / path}" for path in LEVELS)
-    codes_out = " ".join([bus("pre", 5), bus("main", 5), bus("post", 5), bus("term", 4), bus("dcc", 7)])
-    outputs = bus("w", 16).split() + codes_out.split()
-    driver_lines = "\n".join(f"rb{name} b{name} {name} {300 if name.startswith('w') else 1000}" for name in outputs)
-    deck = f"""* cadcabledrive lane, PRBS7 through the 15 dB cable
+    codes_bus = " ".join(bus(name, width) for name, width in CODE_WIDTHS.items())
+
+    # Ideal sources reach every pin through a gate's output resistance; an ideal
+    # source straight onto a gate stalls the time step on its own branch current.
+    drive = [word_sources(words, changes, vdd)]
+    for name, width in CODE_WIDTHS.items():
+        for bit in range(width):
+            level = vdd if (registers[name] >> bit) & 1 else 0.0
+            drive.append(f"v{name}{bit} s{name}{bit} 0 {level}")
+            drive.append(f"r{name}{bit} s{name}{bit} {name}{bit} 1k")
+    drive = "\n".join(drive)
+
+    return f"""* cadcabledrive lane, PRBS7 through the 15 dB cable
 .include {header}
 .include {netlist}
 {levels}
@@ -74,7 +113,7 @@ def lane_deck(run_dir, vvp, header, netlist):
 
 * SUPPLY THROUGH ITS PADS
 * Bond wire and pad resistance only: with 1 nH in each wire the transient
-* stalled at start-up (doc/notes/lane-supply-inductance.md).
+* stalled at start-up (doc/notes/lane-bench-speed.md).
 vsupply vsup 0 {vdd}
 rpkgp vsup vdd 0.5
 rpkgn vss 0 0.5
@@ -90,20 +129,15 @@ iref 0 iref 100u
 vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 rrst rst_src rst 100
 
-* LOGIC IN ICARUS
-* The bridges are ideal sources, so each drives its pin through the output
-* resistance of a logic gate; an ideal source straight onto a gate stalls the
-* time step on its own branch current.
-aclkin [rst ck160 ck80] [drst dck160 dck80] adc_in
-.model adc_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
-alogic [drst dck160 dck80] [{" ".join("d" + name for name in outputs)}] logic
-.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"]
-aword [{" ".join("d" + name for name in outputs)}] [{" ".join("b" + name for name in outputs)}] dac_out
-.model dac_out dac_bridge(out_low=0 out_high={vdd} t_rise=80p t_fall=80p)
-{driver_lines}
+* LOGIC
+* The half words and register codes come from the RTL in Icarus
+* (lane_words.log). Each half word reaches the flip-flop row in the middle of
+* the ck160 cycle before the edge that captures it, and the bench checks that
+* against the transistor ck160 after the run.
+{drive}
 
 * LANE
-xlane ckin_p ckin_n {bus("w", 16)} rst iref {codes_out} tx_p tx_n ck160 ck80 vdd vss lane
+xlane ckin_p ckin_n {bus("w", 16)} rst iref {codes_bus} tx_p tx_n ck160 ck80 vdd vss lane
 
 * CABLE AND FAR END
 xcable tx_p tx_n rx_p rx_n cable15
@@ -116,29 +150,29 @@ rrx rx_p rx_n 100
 .control
 set num_threads=1
 run
-wrdata {run_dir / 'far.txt'} v(rx_p)-v(rx_n) i(vsupply)
+wrdata {run_dir / 'far.txt'} v(rx_p)-v(rx_n) i(vsupply) v(ck160)
 quit
 .endc
 .end
 """
-    return deck
 
 
 def main():
-    header = env("SIGNOFF_HEADER")
-    netlist = env("SIGNOFF_NETLIST")
-    run_dir = Path(env("SIGNOFF_DIR"))
-    vdd = float(env("SIGNOFF_VDD"))
+    bench = spice.bench_env("lane")
+    header, netlist, run_dir, vdd = bench.header, bench.netlist, bench.run_dir, bench.vdd
 
     codes = load_codes()
-    vvp = build_logic(run_dir, codes)
-    deck_text = lane_deck(run_dir, vvp, header, netlist)
+    words, registers = logic_words(run_dir, codes)
+    changes = word_changes(words)
+    spice.run(run_dir, "lane", lane_deck(run_dir, vdd, words, changes, registers, header, netlist), timeout_s=6000)
 
-    spice.run(run_dir, "lane", deck_text, timeout_s=2400)
-
-    far = waveform.read_wrdata(run_dir / "far.txt", names=["vdiff", "isupply"])
+    far = waveform.read_wrdata(run_dir / "far.txt", names=["vdiff", "isupply", "ck160"])
     time, vdiff = far["vdiff"]
     _, isupply = far["isupply"]
+    edges = measure.rising_edges(*far["ck160"], vdd / 2)
+    margin = measure.launch_margin(edges, changes)
+    if margin < LAUNCH_MARGIN:
+        raise SystemExit(f"lane: a word changed {1e9 * margin:.2f} ns from a ck160 edge of the transistors")
 
     # PRBS7 repeats every 127 bits, so the alignment is a rotation of one period.
     period = np.array(prbs.prbs7(127))
@@ -151,16 +185,17 @@ def main():
     power = measure.power_mw(time, isupply, vdd, T_DATA, time[-1])
 
     print("netlist: every block from its schematic, with junction areas and estimated wire loads")
-    print(f"codes: pre {codes['taps']['pre']} main {codes['taps']['main']} post {codes['taps']['post']} "
-          f"term {codes['term']['code']} dcc {codes['dcc']['code']}")
+    print(f"codes from the register block: pre {registers['pre']} main {registers['main']} "
+          f"post {registers['post']} term {registers['term']} dcc {registers['dcc']}")
+    print(f"logic: half words from the RTL in Icarus, placed between the transistor ck160 edges "
+          f"(first edge at {1e9 * edges[0]:.2f} ns, word changes at least {1e9 * margin:.2f} ns from an edge)")
     print(f"alignment: PRBS7 rotated by {rotation} bits, sampled {found.phase:.2f} UI into each bit")
     print(f"errors = {found.errors}")
     print(f"bits = {found.bits}")
     print(f"eye_height_mv = {opening.height_mv:.2f}")
     print(f"eye_width_ui = {opening.width_ui:.3f}")
     print(f"power_mw = {power:.2f}")
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(item.ru_utime + item.ru_stime for item in used):.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

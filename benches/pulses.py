@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 
 import json
-import os
-import resource
 import sys
 import tomllib
 from pathlib import Path
@@ -26,13 +24,6 @@ SPACING_UI = 48
 PRE_UI = 4
 POST_UI = 40
 N_UI = FIRST_UI + SPACING_UI * len(TAPS) + 8
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"pulses: {name} is not set; run this bench through signoff")
-    return value
 
 
 def pwl_bits(bits, t_first, period, edge, vdd):
@@ -170,10 +161,8 @@ quit
 
 
 def main():
-    header = env("SIGNOFF_HEADER")
-    netlist = env("SIGNOFF_NETLIST")
-    run_dir = Path(env("SIGNOFF_DIR"))
-    vdd = float(env("SIGNOFF_VDD"))
+    bench = spice.bench_env("pulses")
+    header, netlist, run_dir, vdd = bench.header, bench.netlist, bench.run_dir, bench.vdd
     with open(ROOT / "codes" / "blocks_tt.toml", "rb") as handle:
         term_code = tomllib.load(handle)["term"]["code"]
     full = {"pre": 31, "main": 31, "post": 31, "term": term_code}
@@ -208,7 +197,7 @@ def main():
     best = found.best
 
     record = {
-        "corner": os.environ.get("SIGNOFF_CORNER"),
+        "corner": bench.corner,
         "cursor_delay_ns": 1e9 * phase,
         "samples_mv": {tap: (1e3 * samples[tap]).round(3).tolist() for tap in TAPS},
         "gains": {tap: np.round(table, 4).tolist() for tap, table in zip(TAPS, tables)},
@@ -222,8 +211,7 @@ def main():
     print(f"code_pre = {best.pre}")
     print(f"code_main = {best.main}")
     print(f"code_post = {best.post}")
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(item.ru_utime + item.ru_stime for item in used):.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -186,3 +186,33 @@ def power_mw(t, i_supply, vdd, t0, t1):
             f"supply current averages +{average:.6g} A, so the source absorbs power; "
             "pass the current of the supply source itself (negative when it delivers)")
     return -1e3 * vdd * average
+
+
+def rising_edges(t, v, threshold):
+    """Times at which v rises through threshold, by linear interpolation."""
+    t, v = _check_waveform(t, v)
+    above = v >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    if index.size == 0:
+        raise MeasureError(f"no rising edge through {threshold} V")
+    fraction = (threshold - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def launch_margin(edges, changes):
+    """Least time between a data change and a clock edge, with change k before edge k.
+
+    Change k (k = 1, 2, ...) must fall between edges k - 1 and k; one outside
+    that window means the data were launched in the wrong cycle, which raises.
+    """
+    edges = np.asarray(edges, dtype=float)
+    changes = np.asarray(changes, dtype=float)
+    if changes.size == 0:
+        raise MeasureError("no data changes")
+    if edges.size < changes.size + 1:
+        raise MeasureError(f"{edges.size} clock edges for {changes.size} data changes")
+    before = changes - edges[:changes.size]
+    after = edges[1:changes.size + 1] - changes
+    if np.any(before <= 0) or np.any(after <= 0):
+        raise MeasureError("a data change falls outside its clock cycle")
+    return float(min(before.min(), after.min()))

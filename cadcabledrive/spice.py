@@ -1,7 +1,10 @@
 import math
+import os
 import re
+import resource
 import subprocess
 from pathlib import Path
+from typing import NamedTuple
 
 # Settings of the kit's own ngspice start-up, which a deck run outside signoff's folder lacks.
 SPICEINIT = """set ngbehavior=hsa
@@ -59,3 +62,28 @@ def echoed(text, tag, fields):
     if not rows:
         raise SpiceError(f"no '{tag}' lines in the log")
     return rows
+
+
+class Bench(NamedTuple):
+    header: str
+    netlist: str
+    run_dir: Path
+    vdd: float
+    corner: str
+
+
+def bench_env(name):
+    """The run that signoff hands a command bench, from its environment."""
+    values = {}
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        value = os.environ.get(key)
+        if not value:
+            raise SystemExit(f"{name}: {key} is not set; run this bench through signoff")
+        values[key] = value
+    return Bench(values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], Path(values["SIGNOFF_DIR"]),
+                 float(values["SIGNOFF_VDD"]), values["SIGNOFF_CORNER"])
+
+
+def cpu_seconds():
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in used)

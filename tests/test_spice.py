@@ -32,3 +32,17 @@ def test_echoed_missing_tag_raises():
 def test_echoed_garbled_raises(line):
     with pytest.raises(spice.SpiceError):
         spice.echoed(line + "\n", "dac_level", 3)
+
+
+def test_bench_env_reads_signoff_variables(monkeypatch, tmp_path):
+    for key, value in {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_DIR": str(tmp_path),
+                       "SIGNOFF_VDD": "1.71", "SIGNOFF_CORNER": "ss"}.items():
+        monkeypatch.setenv(key, value)
+    bench = spice.bench_env("lane")
+    assert bench.vdd == pytest.approx(1.71) and bench.corner == "ss" and bench.run_dir == tmp_path
+
+
+def test_bench_env_missing_variable_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(SystemExit):
+        spice.bench_env("lane")

@@ -1,0 +1,22 @@
+# Lane bench: stalls and speed
+
+The first lane deck fed the supply through 1 nH and 0.5 ohm in each of the vdd and vss wires onto 200 pF of MIM decoupling, ran the RTL in Icarus through d_cosim clocked by the transistor divider, and drove the flip-flop row and the code pins straight from the bridges. It never got past the first nanosecond.
+
+## What failed
+
+All runs below were cut-down copies of the lane deck at tt, run by hand outside CI; the copies are not kept.
+
+- With the bridges driving the pins directly, the transient stopped at 107 ps with "Timestep too small ... trouble with node aword#branch_1_0". With the logic replaced by ideal sources it stopped the same way on the source of dcc6. An ideal source whose only load is a gate has a branch current that never meets its absolute tolerance once the node moves.
+- With the bond-wire inductance, the time step collapsed to about 1e-15 s during start-up (265 ps in 200 s with trapezoidal integration, 455 ps in about 5 minutes with gear).
+- With d_cosim in the deck, even with its inputs tied to constants and its outputs unused, the run took about 2 s for each accepted time point during start-up and reached 17 ps in 4 minutes. The same deck without d_cosim reached 0.93 ns in 90 s. Setting irreversible=0 or delay=100p on the d_cosim model changed nothing. At that rate the 125 ns lane run would take many hours.
+
+## Fix
+
+- Every bench source reaches its pin through the output resistance of a gate: 300 ohm on the half-word bits and 1 kohm on the code bits. The clock and reset already came through 50 ohm and 100 ohm.
+- The supply is modelled by the pad and bond resistance alone (0.5 ohm in each wire) with the on-chip decoupling. Supply ringing at the package resonance is therefore not simulated in the lane; a supply bench with the bond-wire inductance and a damped decoupling network is still to be written.
+- `abstol=1e-10` in the lane deck. Currents below 0.1 nA bear on no figure that the lane prints.
+- The RTL is run in Icarus before the transient (benches/lane_words_tb.sv), on ideal clocks in the phase that the divider gives after reset, and prints the half word that it launches at each ck160 edge and the register codes. In the transient, a bench register (XSPICE d_dff) clocked by the transistor ck160 launches each half word 0.4 ns after its edge. The bench then checks from the transistor waveform that every change at the register input lies inside its own ck160 cycle, at least 1.5 ns from an edge, so the words reach the flip-flop row in the cycle that the RTL launched them in. The RTL itself still runs under d_cosim in benches/cosim_smoke.sp (tests/test_cosim_smoke.py).
+
+## What this leaves out
+
+The lane transient does not exercise the logic's reaction to the transistor clock itself, for example a glitch on ck160 or ck80. The word clock's phase against ck160 is checked by the RTL tests and the word-port bench, not by the lane.
