@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cadcabledrive import measure, prbs, spice, waveform  # noqa: E402
+from cadcabledrive import cable, measure, prbs, spice, waveform  # noqa: E402
 
 UI = 1.0 / 2.56e9
 CK_PERIOD = 2 * UI
@@ -22,7 +22,7 @@ CODE_WIDTHS = {"pre": 5, "main": 5, "post": 5, "term": 4, "dcc": 7}
 # RUN LENGTH
 T_FIRST_EDGE = 3.3e-9   # expected first ck160 edge after reset; the run measures the real one
 LAUNCH_MARGIN = 1.5e-9  # least distance between a word change at the flip-flop row and a ck160 edge
-T_DATA = 72e-9          # far-end data valid from here on (reset, pipeline fill and cable delay)
+T_DATA = 52e-9          # far-end data valid from here on (reset and pipeline fill)
 N_BITS = 130            # compared bits, more than one PRBS7 period
 T_STOP = T_DATA + (N_BITS + 6) * UI
 
@@ -109,7 +109,7 @@ def lane_deck(run_dir, vdd, words, changes, registers, header, netlist):
 .include {header}
 .include {netlist}
 {levels}
-.include {ROOT / 'spice' / 'cable15.spice'}
+.include {run_dir / 'cable15_ladder.spice'}
 
 * SUPPLY THROUGH ITS PADS
 * Bond wire and pad resistance only: with 1 nH in each wire the transient
@@ -140,6 +140,7 @@ rrst rst_src rst 100
 xlane ckin_p ckin_n {bus("w", 16)} rst iref {codes_bus} tx_p tx_n ck160 ck80 vdd vss lane
 
 * CABLE AND FAR END
+* The cable's ladder without its lossless delay lines (doc/notes/lane-bench-speed.md)
 xcable tx_p tx_n rx_p rx_n cable15
 crxp rx_p 0 200f
 crxn rx_n 0 200f
@@ -164,6 +165,8 @@ def main():
     codes = load_codes()
     words, registers = logic_words(run_dir, codes)
     changes = word_changes(words)
+    ladder = cable.without_delay((ROOT / "spice" / "cable15.spice").read_text())
+    (run_dir / "cable15_ladder.spice").write_text(ladder)
     spice.run(run_dir, "lane", lane_deck(run_dir, vdd, words, changes, registers, header, netlist), timeout_s=6000)
 
     far = waveform.read_wrdata(run_dir / "far.txt", names=["vdiff", "isupply", "ck160"])
@@ -189,6 +192,7 @@ def main():
           f"post {registers['post']} term {registers['term']} dcc {registers['dcc']}")
     print(f"logic: half words from the RTL in Icarus, placed between the transistor ck160 edges "
           f"(first edge at {1e9 * edges[0]:.2f} ns, word changes at least {1e9 * margin:.2f} ns from an edge)")
+    print("cable: the 15 dB ladder without its 14.9 ns lossless delay line, so far-end times are 14.9 ns early")
     print(f"alignment: PRBS7 rotated by {rotation} bits, sampled {found.phase:.2f} UI into each bit")
     print(f"errors = {found.errors}")
     print(f"bits = {found.bits}")

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cadcabledrive import spice, taps, waveform  # noqa: E402
+from cadcabledrive import cable, spice, taps, waveform  # noqa: E402
 
 UI = 1.0 / 2.56e9
 CK_PERIOD = 2 * UI
@@ -18,8 +18,9 @@ TAPS = ("pre", "main", "post")
 
 # PULSE PLAN
 # One isolated 1 on each tap, 48 UI apart, over a run of 0s on every tap, all in one
-# run; a second run with no pulse gives the background to subtract.
-FIRST_UI = 48
+# run; a second run with no pulse gives the background to subtract. The cable's
+# lossless delay lines are left out, which only moves the far end earlier.
+FIRST_UI = 16
 SPACING_UI = 48
 PRE_UI = 4
 POST_UI = 40
@@ -74,7 +75,7 @@ def deck_text(header, netlist, vdd, codes, pulsed, out_file, t_stop):
 .include {header}
 .include {netlist}
 .include {ROOT / 'spice' / 'driver.spice'}
-.include {ROOT / 'spice' / 'cable15.spice'}
+.include cable15_ladder.spice
 
 vsupply vdd 0 {vdd}
 iref 0 iref 100u
@@ -131,7 +132,7 @@ def dac_deck_text(header, netlist, vdd, codes):
 .include {header}
 .include {netlist}
 .include {ROOT / 'spice' / 'driver.spice'}
-.include {ROOT / 'spice' / 'cable15.spice'}
+.include cable15_ladder.spice
 
 vsupply vdd 0 {vdd}
 iref 0 iref 100u
@@ -167,7 +168,8 @@ def main():
         term_code = tomllib.load(handle)["term"]["code"]
     full = {"pre": 31, "main": 31, "post": 31, "term": term_code}
 
-    t_stop = N_UI * UI + 20e-9
+    (run_dir / "cable15_ladder.spice").write_text(cable.without_delay((ROOT / "spice" / "cable15.spice").read_text()))
+    t_stop = N_UI * UI + 5e-9
     spice.run(run_dir, "baseline", deck_text(header, netlist, vdd, full, False, run_dir / "baseline.txt", t_stop))
     spice.run(run_dir, "pulsed", deck_text(header, netlist, vdd, full, True, run_dir / "pulsed.txt", t_stop))
     time, base = waveform.read_wrdata(run_dir / "baseline.txt", names=["v"])["v"]
@@ -189,7 +191,7 @@ def main():
     bit_time = {tap: (FIRST_UI + SPACING_UI * TAPS.index(tap) + shift) * UI
                 for tap, shift in zip(TAPS, (1, 0, -1))}
     t_main, v_main = response
-    window = (t_main > bit_time["main"]) & (t_main < bit_time["main"] + 30e-9)
+    window = (t_main > bit_time["main"]) & (t_main < bit_time["main"] + 5e-9)
     phase = t_main[window][np.argmax(v_main[window])] - bit_time["main"]
     offsets = np.arange(-PRE_UI, POST_UI + 1) * UI
     samples = {tap: np.interp(bit_time[tap] + phase + offsets, *response) for tap in TAPS}

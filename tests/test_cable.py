@@ -215,3 +215,18 @@ def test_garbled_file_raises(tmp_path, fault):
     path.write_text(garbled)
     with pytest.raises(ValueError):
         cable.read_subcircuit(path)
+
+
+def test_without_delay_replaces_both_lines_only():
+    text = (cable.SPICE_DIR / "cable15.spice").read_text()
+    short = cable.without_delay(text)
+    assert "Z0=" not in short
+    assert short.count("wire ") == 2
+    kept = [line for line in text.splitlines() if not line.startswith(("Tp", "Tn"))]
+    assert [line for line in short.splitlines() if "wire" not in line] == kept
+
+
+def test_without_delay_refuses_other_text():
+    text = (cable.SPICE_DIR / "cable15.spice").read_text()
+    with pytest.raises(ValueError):
+        cable.without_delay(text.replace("Tn ", "* Tn ", 1))
