@@ -146,7 +146,7 @@ crxp rx_p 0 200f
 crxn rx_n 0 200f
 rrx rx_p rx_n 100
 
-.options abstol=1e-10
+.options abstol=1e-10 method=gear
 .tran 5p {T_STOP} 0 20p
 .control
 set num_threads=1

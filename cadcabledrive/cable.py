@@ -29,11 +29,6 @@ LADDER_DELAY = 0.1e-9
 FIT_BAND = (10e6, 6e9)
 REPORT_BAND = (10e6, 5e9)
 T_LINE_REL = 10
-# The T line replays every slope change at its input as a breakpoint one delay
-# later. The lane's start-up leaves thousands of them, and their replay stalled
-# the lane 15 ns in, so only changes above 10 V/ns are passed on. The pulse test
-# against the FFT of S21 holds with this setting.
-T_LINE_ABS = 1e10
 
 
 @dataclasses.dataclass(frozen=True)
@@ -308,7 +303,7 @@ def render(ladder, comments=()):
     for name, nodes, value in _elements(ladder):
         if name.startswith("T"):
             z0, td = value
-            lines.append(f"{name} {' '.join(nodes)} Z0={z0:.9g} TD={td:.9g} rel={T_LINE_REL} abs={T_LINE_ABS:g}")
+            lines.append(f"{name} {' '.join(nodes)} Z0={z0:.9g} TD={td:.9g} rel={T_LINE_REL}")
         else:
             lines.append(f"{name} {' '.join(nodes)} {value:.9g}")
     lines.append(f".ends {ladder.name}")
@@ -343,10 +338,9 @@ def _parse(text, path):
             elif key[0] == "K" and len(tokens) == 4:
                 value = float(tokens[3])
                 nodes = tuple(tokens[1:3])
-            elif key[0] == "T" and len(tokens) == 9:
+            elif key[0] == "T" and len(tokens) == 8:
                 fields = dict(token.split("=", 1) for token in tokens[5:])
-                if (set(fields) != {"Z0", "TD", "rel", "abs"} or float(fields["rel"]) != T_LINE_REL
-                        or float(fields["abs"]) != T_LINE_ABS):
+                if set(fields) != {"Z0", "TD", "rel"} or float(fields["rel"]) != T_LINE_REL:
                     raise ValueError
                 value = (float(fields["Z0"]), float(fields["TD"]))
                 nodes = tuple(tokens[1:5])
@@ -406,7 +400,7 @@ def without_delay(text):
     for line in text.splitlines():
         tokens = line.split()
         if tokens and tokens[0] in ("Tp", "Tn"):
-            if len(tokens) != 9 or tokens[2] != "0" or tokens[4] != "0":
+            if len(tokens) != 8 or tokens[2] != "0" or tokens[4] != "0":
                 raise ValueError(f"unexpected delay line: {line}")
             lines.append(f"R{tokens[0][1]}wire {tokens[1]} {tokens[3]} 1e-3")
             replaced += 1

@@ -39,7 +39,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 |---|---|---|
 | TAP_PRE, TAP_MAIN, TAP_POST | codes/taps_tt.toml | `make codes`: the pulses bench at tt, a search of all 32,768 codes on the peak-distortion eye of the transistor pulse responses through the 15 dB cable |
 | TERM | 8 | the rl bench at tt, whose trim search gives 50.2 ohm per side at code 8 |
-| DCC | 64 | the dcc_sweep bench at tt, DCC_SOURCE |
+| DCC | 64 | the mid code. The dcc_sweep bench at tt puts ck_mux at 50.0% for a 50% input at code 57 and at 51.1% at code 64 |
 
 The lane uses these tt codes at every corner. The termination and DCC loops, which will find their codes on the part, are not built yet.
 
@@ -52,6 +52,6 @@ The lane uses these tt codes at every corner. The termination and DCC loops, whi
 | rtl/ | the SystemVerilog logic and its d_cosim wrapper |
 | cadcabledrive/ | the Python package: cable fit, waveform reading, measurements, PRBS, tap search |
 | tests/, tb/ | pytest and cocotb tests, with the inputs the project wrote in tests/cases/ |
-| tools/ | generators (cable, codes) and the CI time report |
+| tools/ | generators (cable, codes, datasheet, eye plot) and the CI time report |
 | signoff/ | lane.toml, the locked limits and the pending list |
 | doc/ | the datasheet, the design review, design notes and plots |

@@ -10,15 +10,19 @@ All runs below were cut-down copies of the lane deck at tt, run by hand outside 
 - With the bond-wire inductance, the time step collapsed to about 1e-15 s during start-up (265 ps in 200 s with trapezoidal integration, 455 ps in about 5 minutes with gear).
 - With d_cosim in the deck, even with its inputs tied to constants and its outputs unused, the run took about 2 s for each accepted time point during start-up and reached 17 ps in 4 minutes. The same deck without d_cosim reached 0.93 ns in 90 s. Setting irreversible=0 or delay=100p on the d_cosim model changed nothing. At that rate the 125 ns lane run would take many hours.
 
-- Once those were cleared, the lane slowed to a crawl again at 15.23 ns, one cable delay after start-up. The lossless T line behind the ladder sets a breakpoint one delay later for every slope change at its input whose size exceeds its rel and abs settings, and with abs at its default of 1 V/s the start-up's thousands of tiny steps were replayed at the far end. With abs=1e8 the replay still took about 15 s for every 10 ps.
+- Once those were cleared, the lane slowed to a crawl again at 15.23 ns, one cable delay after start-up, with steps near 1e-16 s. Raising the T line's abs setting to 1e8 and then 1e10 V/s (so that it stops replaying slope changes as breakpoints) did not clear it. With the delay set to 5 ns the run went through its replay point at 5.3 ns without slowing, so the stall grows with the delay line's stored history; the cause inside the T line was not pinned down further.
 
 ## Fix
 
 - Every bench source reaches its pin through the output resistance of a gate: 300 ohm on the half-word bits and 1 kohm on the code bits. The clock and reset already came through 50 ohm and 100 ohm.
 - The supply is modelled by the pad and bond resistance alone (0.5 ohm in each wire) with the on-chip decoupling. Supply ringing at the package resonance is therefore not simulated in the lane; a supply bench with the bond-wire inductance and a damped decoupling network is still to be written.
-- The cable's T lines carry abs=1e10 beside rel=10, so only slope changes above 10 V/ns are replayed. tests/test_cable.py still holds the ngspice pulse to 1% of the FFT of S21 with this setting.
+- The lane and pulses benches use the cable's ladder without its two lossless delay lines (cadcabledrive.cable.without_delay writes that copy into the run folder). The lines are lossless and matched to 50 ohm per side, so leaving them out moves the far-end waveform 14.9 ns earlier and brings the far end's reflection back to the driver at once instead of 29.8 ns later; that reflection crosses the ladder's 15 dB twice either way. The committed cable model keeps its T lines (rel=10), and tests/test_cable.py checks it against the FFT of S21. The lane prints that its far-end times are 14.9 ns early.
 - `abstol=1e-10` in the lane deck. Currents below 0.1 nA bear on no figure that the lane prints.
 - The RTL is run in Icarus before the transient (benches/lane_words_tb.sv), on ideal clocks in the phase that the divider gives after reset, and prints the half word that it launches at each ck160 edge and the register codes. In the transient, a bench register (XSPICE d_dff) clocked by the transistor ck160 launches each half word 0.4 ns after its edge. The bench then checks from the transistor waveform that every change at the register input lies inside its own ck160 cycle, at least 1.5 ns from an edge, so the words reach the flip-flop row in the cycle that the RTL launched them in. The RTL itself still runs under d_cosim in benches/cosim_smoke.sp (tests/test_cosim_smoke.py).
+
+## Speed after the fixes
+
+In the first whole sign-off run of CI, with the three lane corners and the other benches sharing 8 cores, the lane advanced about 30 s of CPU for each simulated nanosecond at tt and ff. At ss it crawled between 1.34 and 1.42 ns, during start-up with the divider still in reset, before picking up again.
 
 ## What this leaves out
 
