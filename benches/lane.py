@@ -22,7 +22,7 @@ CODE_WIDTHS = {"pre": 5, "main": 5, "post": 5, "term": 4, "dcc": 7}
 # RUN LENGTH
 T_FIRST_EDGE = 3.3e-9   # expected first ck160 edge after reset; the run measures the real one
 LAUNCH_MARGIN = 1.5e-9  # least distance between a word change at the flip-flop row and a ck160 edge
-T_DATA = 52e-9          # far-end data valid from here on (reset and pipeline fill)
+T_DATA = 26e-9          # far-end data valid from here on (reset and pipeline fill)
 N_BITS = 130            # compared bits, more than one PRBS7 period
 T_STOP = T_DATA + (N_BITS + 6) * UI
 
@@ -64,7 +64,17 @@ def logic_words(run_dir, codes):
             registers = dict(zip(CODE_WIDTHS, (int(part) for part in parts[1:])))
     if not words or registers is None:
         raise SystemExit("lane: the logic printed no words or no codes")
-    return words, registers
+
+    # The idle half words of the reset synchronisers and the 32:16 pipeline are
+    # left out, all but one, so the transient starts on the first PRBS word.
+    busy = [index for index, word in enumerate(words) if word]
+    if not busy or busy[0] == 0:
+        raise SystemExit("lane: the logic sent no idle word before its first data")
+    words = words[busy[0] - 1:]
+    last = int((T_STOP - T_FIRST_EDGE) / T_CK160)
+    if len(words) <= last:
+        raise SystemExit(f"lane: the logic printed {len(words)} words after reset, {last + 1} are needed")
+    return words[:last], registers
 
 
 def word_changes(words):
