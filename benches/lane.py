@@ -18,11 +18,15 @@ T_CK160 = 8 * CK_PERIOD
 RTL = ["rtl/prbs_gen.sv", "rtl/regs.sv", "rtl/ser32to16.sv", "rtl/lane_logic.sv", "benches/lane_words_tb.sv"]
 LEVELS = ["spice/ser16to2.spice", "spice/driver.spice", "spice/lane.spice"]
 CODE_WIDTHS = {"pre": 5, "main": 5, "post": 5, "term": 4, "dcc": 7}
+# Integration method by corner: with the trapezoidal rule the ss run crawled at
+# 1e-16 s steps for minutes at a time, and with gear the tt run did
+# (doc/notes/lane-bench-speed.md).
+METHOD = {"ss": "gear"}
 
 # RUN LENGTH
 T_FIRST_EDGE = 3.3e-9   # expected first ck160 edge after reset; the run measures the real one
 LAUNCH_MARGIN = 1.5e-9  # least distance between a word change at the flip-flop row and a ck160 edge
-T_DATA = 26e-9          # far-end data valid from here on (reset and pipeline fill)
+T_DATA = 19e-9          # far-end data valid from here on (reset and pipeline fill)
 N_BITS = 130            # compared bits, more than one PRBS7 period
 T_STOP = T_DATA + (N_BITS + 6) * UI
 
@@ -66,11 +70,11 @@ def logic_words(run_dir, codes):
         raise SystemExit("lane: the logic printed no words or no codes")
 
     # The idle half words of the reset synchronisers and the 32:16 pipeline are
-    # left out, all but one, so the transient starts on the first PRBS word.
+    # left out, so the row captures the first PRBS word on the first ck160 edge.
     busy = [index for index, word in enumerate(words) if word]
     if not busy or busy[0] == 0:
         raise SystemExit("lane: the logic sent no idle word before its first data")
-    words = words[busy[0] - 1:]
+    words = words[busy[0]:]
     last = int((T_STOP - T_FIRST_EDGE) / T_CK160)
     if len(words) <= last:
         raise SystemExit(f"lane: the logic printed {len(words)} words after reset, {last + 1} are needed")
@@ -101,7 +105,7 @@ def bus(prefix, width):
     return " ".join(f"{prefix}{bit}" for bit in range(width))
 
 
-def lane_deck(run_dir, vdd, words, changes, registers, header, netlist):
+def lane_deck(run_dir, vdd, corner, words, changes, registers, header, netlist):
     levels = "\n".join(f".include {ROOT / path}" for path in LEVELS)
     codes_bus = " ".join(bus(name, width) for name, width in CODE_WIDTHS.items())
 
@@ -156,7 +160,7 @@ crxp rx_p 0 200f
 crxn rx_n 0 200f
 rrx rx_p rx_n 100
 
-.options abstol=1e-10 method=gear
+.options abstol=1e-10 method={METHOD.get(corner, "trap")}
 .tran 5p {T_STOP} 0 20p
 .control
 set num_threads=1
@@ -177,7 +181,7 @@ def main():
     changes = word_changes(words)
     ladder = cable.without_delay((ROOT / "spice" / "cable15.spice").read_text())
     (run_dir / "cable15_ladder.spice").write_text(ladder)
-    spice.run(run_dir, "lane", lane_deck(run_dir, vdd, words, changes, registers, header, netlist), timeout_s=6000)
+    spice.run(run_dir, "lane", lane_deck(run_dir, vdd, bench.corner, words, changes, registers, header, netlist), timeout_s=6000)
 
     far = waveform.read_wrdata(run_dir / "far.txt", names=["vdiff", "isupply", "ck160"])
     time, vdiff = far["vdiff"]

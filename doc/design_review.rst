@@ -73,7 +73,11 @@ in this tree, or says plainly that it is pending and why.
        the CI aim.
      - serious
      - A CPU budget for every bench, recorded by the first CI run.
-     - .ci/run prints the time of every bench run (tools/bench_cpu.py).
+     - .ci/run prints the time of every bench run after the sign-off run
+       (tools/bench_cpu.py): the CPU seconds that the lane and pulses
+       commands count themselves, and the wall time of every
+       single-thread deck run. The lane takes far more than its 5 CPU
+       minutes (doc/notes/lane-bench-speed.md).
    * - 7
      - With 1.0 pF or less per side the return loss holds for any
        termination from 28 to 77 ohm, so the planned return-loss faults
@@ -108,6 +112,9 @@ in this tree, or says plainly that it is pending and why.
      - serious
      - Words are launched on the rising edge of the exported word clock
        (ck80) and captured on the next one, and bit 0 is sent first.
-     - The word-port test in tests/test_wordport.py sends asymmetric words
-       through the data pattern in Icarus and checks the order of the
-       16-bit half words.
+     - The wordport bench runs the cocotb cases of tests/test_wordport.py
+       in Icarus: asymmetric words (0x00000001, 0x80000000, 0x0000FFFF,
+       0x12345678) and random words through the data pattern on the word
+       clock, checked bit 0 first on the 16-bit half words, with ck80
+       skewed from 400 ps ahead of ck160 to 1.2 ns behind it (rows
+       wordport_failures and wordport_cases).
