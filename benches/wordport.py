@@ -6,18 +6,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
 
-
-class Count:
-    def __init__(self):
-        self.passed = 0
-        self.failed = 0
-
-    def pytest_runtest_logreport(self, report):
-        if report.failed:
-            self.failed += 1
-        elif report.passed and report.when == "call":
-            self.passed += 1
+from run_tests import Count  # noqa: E402
 
 
 def main():

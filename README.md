@@ -14,7 +14,34 @@ The FFE taps have no back channel. Their codes come from a search over the drive
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic netlists (no block is drawn yet) and were made by the sign-off run of `.ci/run` on a clean clone of commit b105b31 (`signoff run signoff/lane.toml`), unless a row says otherwise. doc/results.md holds every row of that run by corner, and signoff/pending lists what is not met yet.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| PRBS7 through the 15 dB cable, errors in 130 bits | 0 | not finished | 0 | 0 |
+| Far-end eye height, taps pre 8, main 31, post 25 (mV) | 154.0 | not finished | 146.2 | ≥ 40 at ss |
+| Far-end eye width (UI) | 0.866 | not finished | 0.572 | ≥ 0.45 at ss |
+| Lane power, clock buffers included (mW) | 58.4 | | 64.0 | ≤ 140 at tt |
+| Launch swing into 100 ohm, taps off (mVppd) | 620.6 | 580.7 | 638.1 | ≥ 500 at ss |
+| De-emphasis at post code 31 (dB) | 12.00 | 11.98 | 12.03 | ≥ 9 |
+| Largest de-emphasis step (dB) | 0.504 | 0.495 | 0.509 | ≤ 1.2 |
+| Smallest de-emphasis step (dB) | 0.342 | 0.345 | 0.341 | ≥ 0 |
+| Return loss to 1.28 GHz after trim (dB) | −16.3 | −17.2 | −15.5 | ≤ −10 |
+| DCC range, nearer end (%) | 10.29 | 10.50 | 10.46 | ≥ 8 (own) |
+| DCC range, farther end (%) | 10.43 | 10.63 | 10.61 | ≤ 12 (own) |
+| Largest DCC step (%) | 0.201 | 0.212 | 0.203 | ≤ 0.3 (own) |
+| Divider chain at DCC end codes, 45% and 55% inputs (failed runs) | 0 | 0 | 0 | 0 (own) |
+| Shortest clock phase at the DCC end codes (ps) | 260.6 | 252.1 | 260.0 | |
+| Divider chain with 240 ps clock phases (failed runs) | 0 | 0 | 0 | 0 (own) |
+| Serializer bit order, 192 bits (errors) | 0 | 0 | 0 | 0 (own) |
+| Tap headroom at ss, all codes full: VGS margin of the off device, main tap (mV) | | 38 | | ≥ 0 (own) |
+| Mux slice time constant (ps) | 52.7 | 61.9 | 46.0 | ≤ 60 (own, missed at ss) |
+| Peak-distortion eye of the searched tap codes (mV) | 126.8 | 121.2 | 120.6 | ≥ 0 (own) |
+| Word-port cases in Icarus (failed of 14) | 0 | | | 0 (own) |
+
+The lane at ss did not finish within its 75-minute time-out: ngspice's time step collapses near 12.7 ns there (doc/notes/lane-bench-speed.md). The lane figures come from the lane bench (benches/lane.py) with the cable's ladder and without its lossless delay line. doc/plots/eye_tt.png is the far-end eye of the tt run (tools/plot_eye.py).
+
+The duty-cycle correction loop, the statistical model, the logic bench and the flow are not built yet, so the rows dcc_error, model_agreement, logic_* and pnr_* are pending.
 
 ## Use
 
@@ -38,7 +65,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | Code | Value | Source |
 |---|---|---|
 | TAP_PRE, TAP_MAIN, TAP_POST | codes/taps_tt.toml | `make codes`: the pulses bench at tt, a search of all 32,768 codes on the peak-distortion eye of the transistor pulse responses through the 15 dB cable |
-| TERM | 8 | the rl bench at tt, whose trim search gives 50.2 ohm per side at code 8 |
+| TERM | 8 | the rl bench at tt, whose trim search to 50 ohm per side picks code 8 |
 | DCC | 64 | the mid code. The dcc_sweep bench at tt puts ck_mux at 50.0% for a 50% input at code 57 and at 51.1% at code 64 |
 
 The lane uses these tt codes at every corner. The termination and DCC loops, which will find their codes on the part, are not built yet.

@@ -22,7 +22,12 @@ All runs below were cut-down copies of the lane deck at tt, run by hand outside 
 
 ## Speed after the fixes
 
-In the first whole sign-off run of CI, with the three lane corners and the other benches sharing 8 cores, the lane advanced about 30 s of CPU for each simulated nanosecond at tt and ff. At ss it crawled between 1.34 and 1.42 ns, during start-up with the divider still in reset, before picking up again.
+The lane still crawls, with steps near 1e-16 s, in stretches whose place depends on the corner and the integration method. In whole sign-off runs with the other benches sharing 8 cores:
+
+- trapezoidal rule: tt reached 45 ns in 27 minutes and then crawled; ss crawled from 1.34 to 1.42 ns and near 7.0 ns, about 5 to 10 minutes each.
+- gear: ss reached 16.5 ns in 16 minutes; tt crawled from 6.1 to 7.4 ns for about 10 minutes.
+
+The cause was not found. One more cut-down run at tt with the trapezoidal rule, with the driver taken out of the lane and everything else kept, went through 6 to 9 ns at full speed where the whole lane crawls from about 6.5 ns, so the crawl needs the driver. The next step is a run of the driver fed by the real retime block and clock tree, with the step size logged against time. The lane therefore integrates with gear at ss and with the trapezoidal rule at tt and ff, and its transient was cut to 72 ns: the idle half words of the logic's reset synchronisers and 32:16 pipeline are left out, so the flip-flop row captures the first PRBS7 half word on the first ck160 edge, and the far end is compared from 19 ns on. The bench's time-out is 75 minutes.
 
 ## What this leaves out
 
