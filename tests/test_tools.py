@@ -88,3 +88,13 @@ def test_datasheet_garbled_values_fail(tmp_path, values):
 
 def test_datasheet_missing_run_fails(tmp_path):
     assert run_tool(ROOT / "tools" / "datasheet.py", tmp_path / "none", tmp_path / "r.md", "x").returncode != 0
+
+
+def test_bench_cpu_marks_an_unfinished_command(tmp_path):
+    lane = tmp_path / "spec" / "lane" / "ss"
+    lane.mkdir(parents=True)
+    (lane / "command.log.cmd").write_text("cd x && python3 benches/lane.py\n")
+    (lane / "command.log").write_text("")
+    result = run_tool(ROOT / "tools" / "bench_cpu.py", tmp_path)
+    assert result.returncode == 0
+    assert "unfinished" in result.stdout and "0.0" not in result.stdout.split("total")[0]

@@ -15,6 +15,8 @@ def run_seconds(run_dir):
         found = CPU_LINE.findall(log.read_text(errors="replace"))
         if found:
             return float(found[-1]), "cpu"
+        if log_name == "command.log":
+            return None, "unfinished: the command printed no cpu_s"
         start = run_dir / start_name
         if not start.exists():
             raise ValueError(f"{run_dir}: {start_name} is missing")
@@ -35,8 +37,11 @@ def main(argv):
         raise SystemExit(f"bench_cpu: no run under {spec}")
     for run_dir in runs:
         seconds, kind = run_seconds(run_dir)
-        total += seconds
         where = run_dir.relative_to(spec).parts
+        if seconds is None:
+            print(f"{where[0]:10s} {'/'.join(where[1:]):14s} {'':8s}  {kind}")
+            continue
+        total += seconds
         print(f"{where[0]:10s} {'/'.join(where[1:]):14s} {seconds:8.1f}  {kind}")
     print(f"total {total:.1f} s over every run (cpu: the bench's own count of CPU seconds; "
           f"wall: one single-thread ngspice run, from its deck to the end of its log)")
