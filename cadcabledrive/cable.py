@@ -388,6 +388,41 @@ def read_subcircuit(path):
     return ladder
 
 
+# A refit on other numpy or scikit-rf builds moves values in their seventh digit;
+# a changed generator or a hand edit moves them far more.
+COMPARE_RTOL = 1e-5
+
+
+def compare_subcircuits(built, committed, rtol=COMPARE_RTOL):
+    """Differences between two generated cable files, element by element.
+
+    Both files must read as generated ladders. Returns a list of readable
+    differences (empty when every element has the same nodes and a value within
+    rtol), so the caller decides how to report them.
+    """
+    names = []
+    for path in (built, committed):
+        path = Path(path)
+        if not path.is_file():
+            raise FileNotFoundError(f"cable subcircuit {path} not found")
+        read_subcircuit(path)
+        names.append(_parse(path.read_text(), path))
+    (built_name, built_elements), (committed_name, committed_elements) = names
+    differences = []
+    if built_name != committed_name:
+        differences.append(f"subcircuit {built_name} against {committed_name}")
+    for key in sorted(set(built_elements) | set(committed_elements)):
+        if key not in built_elements or key not in committed_elements:
+            differences.append(f"{key}: only in {'the built' if key in built_elements else 'the committed'} file")
+            continue
+        (built_nodes, built_value), (committed_nodes, committed_value) = built_elements[key], committed_elements[key]
+        if built_nodes != committed_nodes:
+            differences.append(f"{key}: nodes {' '.join(built_nodes)} against {' '.join(committed_nodes)}")
+        elif not np.allclose(built_value, committed_value, rtol=rtol, atol=0):
+            differences.append(f"{key}: {built_value} against {committed_value}")
+    return differences
+
+
 def without_delay(text):
     """The generated subcircuit with its two lossless delay lines replaced by wires.
 
