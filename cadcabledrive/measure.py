@@ -12,12 +12,13 @@ class Alignment(NamedTuple):
     bits: int
     latency: int  # whole UIs after t_start
     phase: float  # sampling point in the UI, 0 to 1
+    opening: float  # lowest one minus highest zero of the correct bits there, volts
 
 
 class Eye(NamedTuple):
     height_mv: float
     width_ui: float
-    phase: float  # best phase in the UI after latency
+    phase: float  # phase of the largest opening in the open span, UI after latency
 
 
 def _check_waveform(t, v):
@@ -110,16 +111,43 @@ def align_and_count(t, v, sent_bits, ui, t_start, n_bits, threshold=0.0,
         best = int(np.argmax(errors == fewest))
     offset = offsets[best]
     whole = int(np.floor(offset + 1e-9))
-    return Alignment(int(errors[best]), int(n_bits), whole, float(offset - whole))
+    return Alignment(int(errors[best]), int(n_bits), whole, float(offset - whole), float(opening[best]))
 
 
-def eye(t, v, bits, ui, t_start, latency, phase, phase_steps=128):
-    """Inner eye of the waveform folded on the UI, from the known bits.
+def align_pattern(t, v, period_bits, ui, t_start, n_bits, threshold=0.0, phase_steps=32):
+    """Rotation and sampling phase of a repeating pattern that fit a waveform best.
 
-    The height (mV, v in volts) is the largest of lowest-one minus
-    highest-zero over the phases within half a UI of `phase`. The width
-    (UI) is the contiguous span around that best phase where the opening
-    stays positive, with its ends interpolated between phase steps.
+    Bit k of the pattern rotated by r is sampled at t_start + (k + phase) * ui,
+    phase in [0, 1). Each rotation's phases tile the time axis with the next
+    one's, so the eye's centre lies in exactly one rotation's window. The
+    choice is the fewest errors and then the widest opening, never the first
+    rotation that decides every bit. Returns (Alignment, rotation, sent bits).
+    """
+    period = np.asarray(period_bits)
+    if period.ndim != 1 or period.size < 2:
+        raise MeasureError("the pattern must be a 1-D sequence of at least 2 bits")
+    best = None
+    for rotation in range(period.size):
+        sent = np.resize(np.roll(period, -rotation), n_bits)
+        found = align_and_count(t, v, sent, ui, t_start, n_bits, threshold=threshold, latency=0,
+                                phase_steps=phase_steps)
+        key = (found.errors, -found.opening)
+        if best is None or key < best[0]:
+            best = (key, found, rotation, sent)
+    return best[1], best[2], best[3]
+
+
+def eye(t, v, bits, ui, t_start, latency, phase, threshold=0.0, phase_steps=128):
+    """Eye of the waveform folded on the UI, from the known bits, at a slicer level.
+
+    Phases from one UI before to one UI after `phase` are scanned, so an eye
+    whose centre lies near the edge of the alignment's window is still seen
+    whole. A phase is open where the lowest one is above the threshold and
+    the highest zero below it. The width (UI) is the open span with the
+    largest opening, its ends interpolated between phase steps; the height
+    (mV, v in volts) is the largest lowest-one minus highest-zero in that
+    span. With no open phase the width is 0 and the height is the best
+    opening, which is then negative or off the threshold.
     """
     t, v = _check_waveform(t, v)
     ones = _check_bits(bits, np.size(bits))
@@ -130,33 +158,40 @@ def eye(t, v, bits, ui, t_start, latency, phase, phase_steps=128):
     if phase_steps < 8:
         raise MeasureError("phase_steps must be at least 8")
 
-    # opening over one UI around the given phase
-    phases = phase + np.arange(-phase_steps // 2, phase_steps // 2 + 1) / phase_steps
+    # levels over two UIs around the given phase
+    phases = phase + np.arange(-phase_steps, phase_steps + 1) / phase_steps
     times = t_start + (latency + phases[:, None] + np.arange(ones.size)[None, :]) * ui
-    opening = _inner_opening(_sample(t, v, times), ones[None, :])
+    samples = _sample(t, v, times)
+    lowest_one = np.where(ones[None, :], samples, np.inf).min(axis=1)
+    highest_zero = np.where(~ones[None, :], samples, -np.inf).max(axis=1)
+    opening = lowest_one - highest_zero
+    margin = np.minimum(lowest_one - threshold, threshold - highest_zero)
 
-    best = int(np.argmax(opening))
-    best = _plateau_centre(opening, best)
-    height = opening[best]
-    if height <= 0:
-        return Eye(1e3 * float(height), 0.0, float(phases[best]))
+    is_open = margin > 0
+    if not is_open.any():
+        best = _plateau_centre(opening, int(np.argmax(opening)))
+        return Eye(1e3 * float(opening[best]), 0.0, float(phases[best]))
 
-    # walk out to the zero crossings
+    # open spans, the one with the largest opening
+    edges = np.diff(np.concatenate(([0], is_open.astype(int), [0])))
+    starts = np.flatnonzero(edges == 1)
+    stops = np.flatnonzero(edges == -1) - 1
+    heights = [opening[first:last + 1].max() for first, last in zip(starts, stops)]
+    chosen = int(np.argmax(heights))
+    first, last = starts[chosen], stops[chosen]
+    inside = np.where((np.arange(phases.size) >= first) & (np.arange(phases.size) <= last), opening, -np.inf)
+    best = _plateau_centre(inside, int(np.argmax(inside)))
+
+    # ends interpolated on the margin
     step = 1.0 / phase_steps
-    left = best
-    while left > 0 and opening[left - 1] > 0:
-        left -= 1
-    right = best
-    while right < opening.size - 1 and opening[right + 1] > 0:
-        right += 1
-    low = phases[left]
-    if left > 0:
-        low -= step * opening[left] / (opening[left] - opening[left - 1])
-    high = phases[right]
-    if right < opening.size - 1:
-        high += step * opening[right] / (opening[right] - opening[right + 1])
+    low = phases[first]
+    if first > 0:
+        low -= step * margin[first] / (margin[first] - margin[first - 1])
+    high = phases[last]
+    if last < phases.size - 1:
+        high += step * margin[last] / (margin[last] - margin[last + 1])
     width = min(high - low, 1.0)
-    return Eye(1e3 * float(height), float(width), float(phases[best]))
+    return Eye(1e3 * float(opening[best]), float(width), float(phases[best]))
 
 
 def power_mw(t, i_supply, vdd, t0, t1):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cadcabledrive.measure import MeasureError, align_and_count, eye, power_mw
+from cadcabledrive.measure import MeasureError, align_and_count, align_pattern, eye, power_mw
 
 UI = 390.625e-12
 AMPLITUDE = 0.1  # levels +-100 mV, a 200 mV eye
@@ -207,3 +207,80 @@ def test_power_bad_input_raises(current_sign, vdd, t0, t1, message):
     t = np.arange(11) * 1e-9
     with pytest.raises(MeasureError, match=message):
         power_mw(t, current_sign * np.full(11, 10e-3), vdd, t0, t1)
+
+
+# EYE AT THE 0 V SLICER
+
+OFFSET = 0.05  # half the amplitude
+
+
+def offset_width(offset, amplitude=AMPLITUDE, edge=1.0):
+    # Raised-cosine edges cross 0 V asin(offset / amplitude) / pi edges away from the bit boundary.
+    return 1 - 2 * edge * np.arcsin(offset / amplitude) / np.pi
+
+
+@pytest.mark.parametrize("offset", [OFFSET, -OFFSET])
+def test_eye_width_taken_at_zero_volts(offset):
+    # The inner opening stays positive across the whole UI, so a width taken
+    # where the opening is positive would read 1.0 for either sign.
+    t, v = nrz(levels_of(BITS), LATENCY)
+    result = eye(t, v + offset, SENT, UI, 0.0, LATENCY, 0.5)
+    assert result.width_ui == pytest.approx(offset_width(abs(offset)), abs=0.01)
+    assert result.width_ui < 0.7
+    assert result.height_mv == pytest.approx(200.0, abs=1.0)
+    assert result.phase == pytest.approx(0.5, abs=1 / 64)
+
+
+def test_eye_wholly_off_zero_volts_is_closed():
+    t, v = nrz(levels_of(BITS), LATENCY)
+    result = eye(t, v + 1.5 * AMPLITUDE, SENT, UI, 0.0, LATENCY, 0.5)
+    assert result.width_ui == 0.0
+
+
+@pytest.mark.parametrize("given", [0.02, 0.98])
+def test_eye_centred_near_the_window_edge(given):
+    # The eye's centre is 0.5 UI into the bit, but the alignment hands over a
+    # phase near either end of its window.
+    t, v = nrz(levels_of(BITS), LATENCY)
+    result = eye(t, v + OFFSET, SENT, UI, 0.0, LATENCY, given)
+    assert result.width_ui == pytest.approx(offset_width(OFFSET), abs=0.01)
+    assert result.phase == pytest.approx(0.5, abs=1 / 64)
+
+
+# PATTERN ALIGNMENT
+
+PERIOD = prbs7(127)
+
+
+def test_pattern_rotation_and_phase():
+    rotation = 40
+    levels = levels_of(np.resize(np.roll(PERIOD, -rotation), 160))
+    t, v = nrz(levels, LATENCY)
+    found, found_rotation, sent = align_pattern(t, v, PERIOD, UI, LATENCY * UI, 130)
+    assert (found.errors, found.bits, found_rotation) == (0, 130, rotation)
+    assert found.phase == pytest.approx(0.5, abs=1 / 32)
+    assert np.array_equal(sent, np.resize(np.roll(PERIOD, -rotation), 130))
+
+
+@pytest.mark.parametrize("late", [0.47, -0.47])
+def test_pattern_eye_near_a_rotation_boundary(late):
+    # With the centre 0.03 UI from a rotation's window edge, two rotations
+    # decide every bit; the one holding the centre must win, and the eye
+    # measured there must be whole.
+    rotation = 40
+    levels = levels_of(np.resize(np.roll(PERIOD, -rotation), 160))
+    t, v = nrz(levels, LATENCY + late)
+    found, _, sent = align_pattern(t, v + OFFSET, PERIOD, UI, LATENCY * UI, 130)
+    assert found.errors == 0
+    result = eye(t, v + OFFSET, sent, UI, LATENCY * UI, found.latency, found.phase)
+    assert result.width_ui == pytest.approx(offset_width(OFFSET), abs=0.01)
+    assert (found.phase - 0.5 - late) % 1.0 == pytest.approx(0.0, abs=1 / 32) or \
+        (found.phase - 0.5 - late) % 1.0 == pytest.approx(1.0, abs=1 / 32)
+
+
+def test_pattern_bad_input_raises():
+    t, v = nrz(levels_of(BITS), LATENCY)
+    with pytest.raises(MeasureError):
+        align_pattern(t, v, [1], UI, 0.0, 127)
+    with pytest.raises(MeasureError):
+        align_pattern(t, v, PERIOD, UI, 0.0, 400)
