@@ -1,34 +1,25 @@
-# Lane bench: stalls and speed
+# Lane bench: the crawl and its cause
 
-The first lane deck fed the supply through 1 nH and 0.5 ohm in each of the vdd and vss wires onto 200 pF of MIM decoupling, ran the RTL in Icarus through d_cosim clocked by the transistor divider, and drove the flip-flop row and the code pins straight from the bridges. It never got past the first nanosecond.
+The first lane deck crawled at time steps near 1e-16 s. The ss run did not finish within its 75-minute time-out, and tt and ff took 34 to 57 CPU minutes each. The first notes on it blamed the ideal sources on the code pins, the supply's bond-wire inductance, d_cosim and the cable's lossless delay line, and the deck was given workarounds for each. Those were symptoms.
 
-## What failed
+## Cause
 
-All runs below were cut-down copies of the lane deck at tt, run by hand outside CI; the copies are not kept.
+The pad's ESD diodes (sky130_fd_pr__diode_pw2nd_05v5 and diode_pd2nw_05v5, area 80) kept the junction model's default series resistance, rs_int of 981e-12 and 600e-12 ohm times the area scaling, about 1e-11 ohm. Each diode therefore had an internal node tied to its terminal by about 1e11 S. Newton's updates on that node never met the tolerances near an edge, and the step was cut again and again. The kit's own ESD wrappers (diode_pw2nd_05v5_esd and friends) instantiate the same junction with rs_int=0 and an explicit series resistor.
 
-- With the bridges driving the pins directly, the transient stopped at 107 ps with "Timestep too small ... trouble with node aword#branch_1_0". With the logic replaced by ideal sources it stopped the same way on the source of dcc6. An ideal source whose only load is a gate has a branch current that never meets its absolute tolerance once the node moves.
-- With the bond-wire inductance, the time step collapsed to about 1e-15 s during start-up (265 ps in 200 s with trapezoidal integration, 455 ps in about 5 minutes with gear).
-- With d_cosim in the deck, even with its inputs tied to constants and its outputs unused, the run took about 2 s for each accepted time point during start-up and reached 17 ps in 4 minutes. The same deck without d_cosim reached 0.93 ns in 90 s. Setting irreversible=0 or delay=100p on the d_cosim model changed nothing. At that rate the 125 ns lane run would take many hours.
-
-- Once those were cleared, the lane slowed to a crawl again at 15.23 ns, one cable delay after start-up, with steps near 1e-16 s. Raising the T line's abs setting to 1e8 and then 1e10 V/s (so that it stops replaying slope changes as breakpoints) did not clear it. With the delay set to 5 ns the run went through its replay point at 5.3 ns without slowing, so the stall grows with the delay line's stored history; the cause inside the T line was not pinned down further.
+The smallest deck that shows it is the supply with its decap, the two clock pads driven through 50 ohm, and clkrx. At tt over 10 ns (`.tran 5p 10n 0 20p`, `rusage all`) it took 55,271 Newton iterations for 1,835 accepted time points; with rs_int=0 on both diodes it took 2,509 for 722. ngspice's "timestep too small ... trouble with node" names the first unconverged equation in node order, which was a source branch or a code pin each time, never the diode's internal node.
 
 ## Fix
 
-- Every bench source reaches its pin through the output resistance of a gate: 300 ohm on the half-word bits and 1 kohm on the code bits. The clock and reset already came through 50 ohm and 100 ohm.
-- The supply is modelled by the pad and bond resistance alone (0.5 ohm in each wire) with the on-chip decoupling. Supply ringing at the package resonance is therefore not simulated in the lane; a supply bench with the bond-wire inductance and a damped decoupling network is still to be written.
-- The lane and pulses benches use the cable's ladder without its two lossless delay lines (cadcabledrive.cable.without_delay writes that copy into the run folder). The lines are lossless and matched to 50 ohm per side, so leaving them out moves the far-end waveform 14.9 ns earlier and brings the far end's reflection back to the driver at once instead of 29.8 ns later; that reflection crosses the ladder's 15 dB twice either way. The committed cable model keeps its T lines (rel=10), and tests/test_cable.py checks it against the FFT of S21. The lane prints that its far-end times are 14.9 ns early.
-- `abstol=1e-10` in the lane deck. Currents below 0.1 nA bear on no figure that the lane prints.
-- The RTL is run in Icarus before the transient (benches/lane_words_tb.sv), on ideal clocks in the phase that the divider gives after reset, and prints the half word that it launches at each ck160 edge and the register codes. In the transient, a bench register (XSPICE d_dff) clocked by the transistor ck160 launches each half word 0.4 ns after its edge. The bench then checks from the transistor waveform that every change at the register input lies inside its own ck160 cycle, at least 1.5 ns from an edge, so the words reach the flip-flop row in the cycle that the RTL launched them in. The RTL itself still runs under d_cosim in benches/cosim_smoke.sp (tests/test_cosim_smoke.py).
+- spice/pad.spice gives both diodes rs_int=0, as the kit's ESD wrappers do. The strap from the pad to the core stays as its own resistor.
+- The workarounds are gone. The lane runs with the trapezoidal rule at every corner and the default tolerances, and the lane and model benches simulate the committed cable subcircuit with its 14.9 ns lossless T lines (rel=10); the far-end window starts one cable delay later (19 ns plus the delay).
+- Every bench source still reaches its pin through a gate's output resistance (300 ohm on the half words, 1 kohm on the code pins, 50 ohm per side on the clock). That is what a real driver has, not a workaround.
 
-## Speed after the fixes
+The lane at tt then took 581 CPU s for 130 bits with 0 errors, from the first lane's netlists with the pad fixed (`signoff sim signoff/lane.toml lane --corner tt`, run by hand before the blocks were resized). Saving only the vectors that the bench writes made no measurable difference.
 
-The lane still crawls, with steps near 1e-16 s, in stretches whose place depends on the corner and the integration method. In whole sign-off runs with the other benches sharing 8 cores:
+## How the logic reaches the lane
 
-- trapezoidal rule: tt reached 45 ns in 27 minutes and then crawled; ss crawled from 1.34 to 1.42 ns and near 7.0 ns, about 5 to 10 minutes each.
-- gear: ss reached 16.5 ns in 16 minutes; tt crawled from 6.1 to 7.4 ns for about 10 minutes.
-
-The cause was not found. One more cut-down run at tt with the trapezoidal rule, with the driver taken out of the lane and everything else kept, went through 6 to 9 ns at full speed where the whole lane crawls from about 6.5 ns, so the crawl needs the driver. The next step is a run of the driver fed by the real retime block and clock tree, with the step size logged against time. The lane therefore integrates with gear at ss and with the trapezoidal rule at tt and ff, and its transient was cut to 72 ns: the idle half words of the logic's reset synchronisers and 32:16 pipeline are left out, so the flip-flop row captures the first PRBS7 half word on the first ck160 edge, and the far end is compared from 19 ns on. The bench's time-out is 75 minutes.
+The RTL is run in Icarus before the transient (benches/lane_words_tb.sv) on ideal clocks in the phase that the divider gives after reset. The testbench writes the trained codes through the register port, one write a word clock with a read-back, sets CTRL to run PRBS7, and prints the half word launched at each ck160 edge and the codes that the registers hold. The deck places each half word on the flip-flop row's pins through 300 ohm in the middle of the ck160 cycle before the edge that captures it, with the first PRBS half word before the first edge; the idle words before it are left out. After the run the bench checks from the transistor ck160 that every change lies inside its own cycle, at least 1.5 ns from an edge. There is no d_cosim or XSPICE register in the lane deck; d_cosim runs the RTL in benches/cosim_smoke.sp (tests/test_cosim_smoke.py).
 
 ## What this leaves out
 
-The lane transient does not exercise the logic's reaction to the transistor clock itself, for example a glitch on ck160 or ck80. The word clock's phase against ck160 is checked by the RTL tests and the word-port bench, not by the lane.
+The lane does not exercise the logic's reaction to the transistor clock itself, for example a glitch on ck160 or ck80. The word clock's phase against ck160 is checked by the RTL tests and the word-port bench.
