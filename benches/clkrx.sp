@@ -25,10 +25,11 @@ xrx ckin_p ckin_n ck ckb vdd 0 clkrx
 
 * LOAD
 * the dcc_delay at mid code, its outputs loaded as by the clkbuf input
+* (14/7 first stage, 26 fF of charge per volt on an edge at tt)
 vcode code6 0 {vdd}
 xdcc ck ckb 0 0 0 0 0 0 code6 dout doutb vdd 0 dcc_delay
-cload dout 0 15f
-cloadb doutb 0 15f
+cload dout 0 26f
+cloadb doutb 0 26f
 
 .control
 set num_threads=1

@@ -3,6 +3,14 @@ dcc_ends: divider chain at both DCC end codes with 45% and 55% input duty
 .include ../spice/clkrx.spice
 .include ../spice/dcc_delay.spice
 .include ../spice/clkbuf.spice
+.include ../spice/cml_mux.spice
+.include ../spice/drv_tap.spice
+.include ../spice/term.spice
+.include ../spice/bias.spice
+.include ../spice/pad.spice
+.include ../spice/driver.spice
+.include ../spice/retime_buf.spice
+.include ../spice/retime.spice
 .include ../spice/div2.spice
 
 .param vdd=1.8
@@ -16,7 +24,7 @@ vsup vdd 0 {vdd}
 
 * CLOCK SOURCE
 * floating differential source through 50 ohm per side, 400 mVppd at the pins
-vclk sp sn pulse({-vswing/2} {vswing/2} 200p {edge} {edge} {duty_in*period-edge} {period})
+vclk sp sn pulse({-vswing/2} {vswing/2} 0 {edge} {edge} {duty_in*period-edge} {period})
 rsp sp ckin_p 50
 rsn sn ckin_n 50
 
@@ -30,33 +38,45 @@ vc4 code4 0 dc 0
 vc5 code5 0 dc 0
 vc6 code6 0 dc 0
 
-* RESET
-* asserted for the first 4 ns, then released
-vrst rst 0 pwl(0 {vdd} 4n {vdd} 4.1n 0)
-
 * CLOCK PATH
 xrx ckin_p ckin_n ck ckb vdd 0 clkrx
 xdcc ck ckb code0 code1 code2 code3 code4 code5 code6 dout doutb vdd 0 dcc_delay
 xbuf dout doutb ck_mux ckb_mux ck_ret ckb_ret ck_div vdd 0 clkbuf
 
-* DIVIDER CHAIN
+* DRIVER ON CK_MUX AND CKB_MUX
+* three biased mux slices, every tap at full code, termination at code 8
+iref vdd iref 100u
+von son 0 {vdd}
+ron son on 1k
+voff soff 0 0
+roff soff off 1k
+xdrv pre_e pre_o main_e main_o post_e post_o ck_mux ckb_mux on on on on on on on on on on on on on on on off off off on iref txp txn vdd 0 driver
+xpadp txp tx_p vdd 0 pad
+xpadn txn tx_n vdd 0 pad
+rload tx_p tx_n 100
+
+* RETIME ON CK_RET AND CKB_RET
+* even and odd streams as 1100 and 1010 through a gate's output resistance,
+* the retime outputs on the driver's mux data pins as in the lane; the data
+* move between rising edges of ck_ret at every corner, so no capture is
+* marginal and every code sees the same pattern
+ve se 0 pulse(0 {vdd} 1.25n 50p 50p {2*period-50p} {4*period})
+vo so 0 pulse(0 {vdd} 1.25n 50p 50p {period-50p} {2*period})
+re se even 300
+ro so odd 300
+xret even odd ck_ret ckb_ret pre_e pre_o main_e main_o post_e post_o vdd 0 retime
+
+* DIVIDER CHAIN ON CK_DIV
+* as in ser16to2, reset asserted for the first 2 ns, then released
+vrst srst 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+rrst srst rst 100
 xd1 ck_div rst q640 q640b vdd 0 div2
 xd2 q640 rst q320 q320b vdd 0 div2
 xd3 q320 rst q160 q160b vdd 0 div2
 xd4 q160 rst q80 q80b vdd 0 div2
 
-* MUX CLOCK LOADS
-* each cml_mux clock pin taken as two W=4 L=0.15 gates and 10 fF of wire
-xg1 0 ck_mux 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cw1 ck_mux 0 30f
-xg2 0 ckb_mux 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cw2 ckb_mux 0 30f
-
-* RETIME AND DIVIDER OUTPUT LOADS
-* Flip-flop clocks of the retime block, then the tree, flip-flop row and
-* logic clock pins with their wire, as estimates.
-cret ck_ret 0 40f
-cretb ckb_ret 0 40f
+* DIVIDED CLOCK LOADS
+* the tree, flip-flop row and logic clock pins with their wire, as estimates
 c640 q640 0 26f
 c320 q320 0 52f
 c160 q160 0 150f
@@ -89,7 +109,9 @@ foreach duty 0.45 0.55
       let bit = bit + 1
     end
     save v(ck_mux) v(ck_div) v(q640) v(q320) v(q160) v(q80)
-    tran 2p 70n 0 4p
+    * Steps of 8 ps at most moved the shortest phase by 0.5 ps at ss against
+    * steps of 4 ps, and cost 40% fewer iterations.
+    tran 2p 46n 0 8p
 
     * CK_MUX PHASES
     let shortest = 1
@@ -99,7 +121,7 @@ foreach duty 0.45 0.55
       let tr = -1
       let tf = -1
       let tn = -1
-      meas tran tr when v(ck_mux)=$&vmid rise=$&k td=20n
+      meas tran tr when v(ck_mux)=$&vmid rise=$&k td=5n
       meas tran tf when v(ck_mux)=$&vmid fall=1 td=$&tr
       meas tran tn when v(ck_mux)=$&vmid rise=1 td=$&tf
       if tr < 0 or tf < 0 or tn < 0
@@ -115,7 +137,7 @@ foreach duty 0.45 0.55
     end
 
     * DIVIDED CLOCKS
-    * Over the window from 30 ns each output must show whole periods of
+    * Over the window from 8 ns each output must show whole periods of
     * exactly 2, 4, 8 and 16 clock periods (two periods of the 80 MHz
     * output), each within a quarter of a clock period.
     let bad = 0
@@ -123,7 +145,7 @@ foreach duty 0.45 0.55
     foreach node q640 q320 q160 q80
       let cycles = 32/ratio
       let t0 = -1
-      meas tran t0 when v($node)=$&vmid rise=1 td=30n
+      meas tran t0 when v($node)=$&vmid rise=1 td=8n
       if t0 < 0
         let bad = bad + 1
       end
@@ -132,8 +154,8 @@ foreach duty 0.45 0.55
         let ta = -1
         let tb = -1
         let j2 = j + 1
-        meas tran ta when v($node)=$&vmid rise=$&j td=30n
-        meas tran tb when v($node)=$&vmid rise=$&j2 td=30n
+        meas tran ta when v($node)=$&vmid rise=$&j td=8n
+        meas tran tb when v($node)=$&vmid rise=$&j2 td=8n
         if ta < 0 or tb < 0
           let bad = bad + 1
         else

@@ -1,8 +1,17 @@
-dcc_sweep: duty at ck_mux over all 128 DCC codes
+dcc_sweep: duty at ck_mux over all 128 DCC codes, clock tree in its real load
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/clkrx.spice
 .include ../spice/dcc_delay.spice
 .include ../spice/clkbuf.spice
+.include ../spice/cml_mux.spice
+.include ../spice/drv_tap.spice
+.include ../spice/term.spice
+.include ../spice/bias.spice
+.include ../spice/pad.spice
+.include ../spice/driver.spice
+.include ../spice/retime_buf.spice
+.include ../spice/retime.spice
+.include ../spice/div2.spice
 
 .param vdd=1.8
 .param duty_in=0.5
@@ -15,7 +24,7 @@ vsup vdd 0 {vdd}
 
 * CLOCK SOURCE
 * floating differential source through 50 ohm per side, 400 mVppd at the pins
-vclk sp sn pulse({-vswing/2} {vswing/2} 200p {edge} {edge} {duty_in*period-edge} {period})
+vclk sp sn pulse({-vswing/2} {vswing/2} 0 {edge} {edge} {duty_in*period-edge} {period})
 rsp sp ckin_p 50
 rsn sn ckin_n 50
 
@@ -34,17 +43,44 @@ xrx ckin_p ckin_n ck ckb vdd 0 clkrx
 xdcc ck ckb code0 code1 code2 code3 code4 code5 code6 dout doutb vdd 0 dcc_delay
 xbuf dout doutb ck_mux ckb_mux ck_ret ckb_ret ck_div vdd 0 clkbuf
 
-* MUX CLOCK LOADS
-* each cml_mux clock pin taken as two W=4 L=0.15 gates and 10 fF of wire
-xg1 0 ck_mux 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cw1 ck_mux 0 30f
-xg2 0 ckb_mux 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cw2 ckb_mux 0 30f
+* DRIVER ON CK_MUX AND CKB_MUX
+* three biased mux slices, every tap at full code, termination at code 8
+iref vdd iref 100u
+von son 0 {vdd}
+ron son on 1k
+voff soff 0 0
+roff soff off 1k
+xdrv pre_e pre_o main_e main_o post_e post_o ck_mux ckb_mux on on on on on on on on on on on on on on on off off off on iref txp txn vdd 0 driver
+xpadp txp tx_p vdd 0 pad
+xpadn txn tx_n vdd 0 pad
+rload tx_p tx_n 100
 
-* RETIME AND DIVIDER LOADS
-cret ck_ret 0 40f
-cretb ckb_ret 0 40f
-cdiv ck_div 0 10f
+* RETIME ON CK_RET AND CKB_RET
+* even and odd streams as 1100 and 1010 through a gate's output resistance,
+* the retime outputs on the driver's mux data pins as in the lane; the data
+* move between rising edges of ck_ret at every corner, so no capture is
+* marginal and every code sees the same pattern
+ve se 0 pulse(0 {vdd} 1.25n 50p 50p {2*period-50p} {4*period})
+vo so 0 pulse(0 {vdd} 1.25n 50p 50p {period-50p} {2*period})
+re se even 300
+ro so odd 300
+xret even odd ck_ret ckb_ret pre_e pre_o main_e main_o post_e post_o vdd 0 retime
+
+* DIVIDER CHAIN ON CK_DIV
+* as in ser16to2, reset released before the first clock edge arrives
+vrst srst 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0)
+rrst srst rst 100
+xd1 ck_div rst q640 q640b vdd 0 div2
+xd2 q640 rst q320 q320b vdd 0 div2
+xd3 q320 rst q160 q160b vdd 0 div2
+xd4 q160 rst q80 q80b vdd 0 div2
+
+* DIVIDED CLOCK LOADS
+* the tree, flip-flop row and logic clock pins with their wire, as estimates
+c640 q640 0 26f
+c320 q320 0 52f
+c160 q160 0 150f
+c80 q80 0 40f
 
 .control
 set num_threads=1
@@ -56,9 +92,10 @@ let vhi = op1.vsup_level
 let vmid = vhi/2
 let v20 = 0.2*vhi
 let v80 = 0.8*vhi
+let tclk = 781.25e-12
+let quarter = tclk/4
 let edge_worst = -1
 let codes = 128
-let periods = 3
 let duty = vector(codes)
 let failed = 0
 let code = 0
@@ -71,36 +108,43 @@ while code < codes
     alter vc$&bit dc = $&level
     let bit = bit + 1
   end
-  save v(ck_mux) v(ckb_mux) v(ck_ret) v(ckb_ret) v(ck_div)
-  tran 1p 6.6n 3n 2p
-  let acc = 0
-  let misses = 0
-  let k = 1
-  while k <= periods
-    let tr = -1
-    let tf = -1
-    let tn = -1
-    meas tran tr when v(ck_mux)=$&vmid rise=$&k td=3n
-    meas tran tf when v(ck_mux)=$&vmid fall=1 td=$&tr
-    meas tran tn when v(ck_mux)=$&vmid rise=1 td=$&tf
-    if tr < 0 or tf < 0 or tn < 0
-      let misses = misses + 1
-    end
-    let acc = acc + (tf - tr)/(tn - tr)
-    let k = k + 1
+
+  * ONE HIGH PHASE PER CODE
+  * The op sets the DAC references of each code, and the clock path settles
+  * within one period, so the high phase of the second period is taken over
+  * the source period. Against the same phase of the retime data pattern in
+  * runs of 12 ns at ss, that duty was off by +0.035%, +0.004% and
+  * -0.007% at codes 0, 64 and 127, smooth in the code, so no step moves by
+  * more than 0.001%. Steps of 5 ps at most kept the steps from code 63 to 65
+  * within 0.006% of those with 2 ps steps.
+  if code = 64
+    save v(ck_mux) v(ckb_mux) v(ck_ret) v(ckb_ret) v(ck_div)
+  else
+    save v(ck_mux)
   end
+  tran 1p 2.4n 0 5p
+  let misses = 0
+  let tr = -1
+  let tf = -1
+  meas tran tr when v(ck_mux)=$&vmid rise=2
+  meas tran tf when v(ck_mux)=$&vmid fall=1 td=$&tr
+  if tr < 0 or tf < 0
+    let misses = misses + 1
+  end
+  let high = (tf - tr)/tclk
 
   * clkbuf edges, 20 to 80%, at the mid code
   let edge = 0
   if code = 64
+    let tstart = tr - quarter
     foreach node ck_mux ckb_mux ck_ret ckb_ret ck_div
       let ta = -1
       let tb = -1
       let tc = -1
       let td = -1
-      meas tran ta when v($node)=$&v20 rise=1 td=3n
+      meas tran ta when v($node)=$&v20 rise=1 td=$&tstart
       meas tran tb when v($node)=$&v80 rise=1 td=$&ta
-      meas tran tc when v($node)=$&v80 fall=1 td=3n
+      meas tran tc when v($node)=$&v80 fall=1 td=$&tstart
       meas tran td when v($node)=$&v20 fall=1 td=$&tc
       if ta < 0 or tb < 0 or tc < 0 or td < 0
         let misses = misses + 1
@@ -114,12 +158,12 @@ while code < codes
     end
   end
   set run_edge = "$&edge"
-  set run_duty = "$&acc"
+  set run_duty = "$&high"
   set run_misses = "$&misses"
   set run_plot = $curplot
   setplot const
   destroy $run_plot
-  let duty[code] = 100*$run_duty/periods
+  let duty[code] = 100*$run_duty
   let failed = failed + $run_misses
   if code = 64
     let edge_worst = 1e12*$run_edge

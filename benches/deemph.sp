@@ -1,33 +1,81 @@
 post-tap de-emphasis against post code, DC levels at the pins into 100 ohm
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/pad.spice
+.include ../spice/clkrx.spice
+.include ../spice/dcc_delay.spice
+.include ../spice/clkbuf.spice
+.include ../spice/div2.spice
+.include ../spice/retime_buf.spice
+.include ../spice/retime.spice
 .include ../spice/cml_mux.spice
 .include ../spice/drv_tap.spice
 .include ../spice/term.spice
 .include ../spice/bias.spice
-.include ../spice/pad.spice
 .include ../spice/driver.spice
 
 .param vdd=1.8
+.param vswing=0.8
 
 * SUPPLY AND REFERENCE
 vsup vdd 0 {vdd}
 iref vdd iref 100u
 
+* CLOCK SOURCE
+* DC differential input through 50 ohm per side, ck held high, so the clock
+* tree sets the levels at the mux clock pins
+vclk sp sn dc {vswing/2}
+rsp sp ckin_p 50
+rsn sn ckin_n 50
+
+* CLOCK TREE
+xpadckp ckp ckin_p vdd 0 pad
+xpadckn ckn ckin_n vdd 0 pad
+xclkrx ckp ckn ckrx ckrxb vdd 0 clkrx
+xdcc ckrx ckrxb dc0 dc1 dc2 dc3 dc4 dc5 dc6 dck dckb vdd 0 dcc_delay
+xclkbuf dck dckb ck ckb ck_ret ckb_ret ck_div vdd 0 clkbuf
+
+* DCC CODE 64
+vdlo dlo 0 0
+vdhi dhi 0 {vdd}
+rdc0 dlo dc0 1k
+rdc1 dlo dc1 1k
+rdc2 dlo dc2 1k
+rdc3 dlo dc3 1k
+rdc4 dlo dc4 1k
+rdc5 dlo dc5 1k
+rdc6 dhi dc6 1k
+
+* RETIME AND DIVIDER ON THEIR CLOCKS
+* divider held in reset
+rrete dhi rete 1k
+rreto dlo reto 1k
+xret rete reto ck_ret ckb_ret rpre_e rpre_o rmain_e rmain_o rpost_e rpost_o vdd 0 retime
+rrst dhi rst 1k
+xdiv640 ck_div rst ck640 ck640b vdd 0 div2
+xdiv320 ck640 rst ck320 ck320b vdd 0 div2
+xdiv160 ck320 rst ck160 ck160b vdd 0 div2
+xdiv80 ck160 rst ck80 ck80b vdd 0 div2
+
 * STATIC DATA
 * ck high selects e; post_e is set equal to main_e (steady level) or opposite to it (transition level)
-vck ck_s 0 {vdd}
-vckb ckb_s 0 0
 vhi hi_s 0 {vdd}
 vlo lo_s 0 0
 vpost post_s 0 {vdd}
-rck ck_s ck 25
-rckb ckb_s ckb 25
-rmain_e hi_s main_e 200
-rmain_o hi_s main_o 200
-rpre_e lo_s pre_e 200
-rpre_o lo_s pre_o 200
-rpost_e post_s post_e 200
-rpost_o post_s post_o 200
+
+* Each mux data pin is driven by a copy of the retimer's output buffer,
+* fed through a gate's output resistance.
+rmain_e hi_s bmain_e 300
+rmain_o hi_s bmain_o 300
+rpre_e lo_s bpre_e 300
+rpre_o lo_s bpre_o 300
+rpost_e post_s bpost_e 300
+rpost_o post_s bpost_o 300
+xbmain_e bmain_e main_e vdd 0 retime_buf
+xbmain_o bmain_o main_o vdd 0 retime_buf
+xbpre_e bpre_e pre_e vdd 0 retime_buf
+xbpre_o bpre_o pre_o vdd 0 retime_buf
+xbpost_e bpost_e post_e vdd 0 retime_buf
+xbpost_o bpost_o post_o vdd 0 retime_buf
 
 * TAP CODES
 vcode on 0 {vdd}

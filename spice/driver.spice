@@ -1,9 +1,10 @@
 .subckt driver pre_e pre_o main_e main_o post_e post_o ck ckb pre0 pre1 pre2 pre3 pre4 main0 main1 main2 main3 main4 post0 post1 post2 post3 post4 term0 term1 term2 term3 iref txp txn vdd vss
 
 * MUX SLICES
-xmux_pre pre_e pre_o ck ckb pre_p pre_n ib_mpre vdd vss cml_mux
-xmux_main main_e main_o ck ckb main_p main_n ib_mmain vdd vss cml_mux
-xmux_post post_e post_o ck ckb post_p post_n ib_mpost vdd vss cml_mux
+* each slice scaled with its tap, so all three see the same time constant
+xmux_pre pre_e pre_o ck ckb pre_p pre_n ib_mpre vdd vss cml_mux scale=0.3
+xmux_main main_e main_o ck ckb main_p main_n ib_mmain vdd vss cml_mux scale=1
+xmux_post post_e post_o ck ckb post_p post_n ib_mpost vdd vss cml_mux scale=0.6
 
 * TAPS
 * pre and post land on the opposite outputs, so they subtract from main

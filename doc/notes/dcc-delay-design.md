@@ -21,30 +21,32 @@ The duty shift goes as 1/Ib − 1/Ia. With the currents steered between 1× and 
 
 ## Results
 
-Bench `benches/dcc_sweep.sp`: clkrx, dcc_delay and clkbuf with estimated loads, 50% input, every code, duty taken at ck_mux. Command: `signoff sim CONFIG dcc_sweep --corner C`.
+Bench `benches/dcc_sweep.sp`: clkrx, dcc_delay and clkbuf in their real load, 50% input, every code, duty taken at ck_mux. The mux clocks drive the `driver` level (three biased mux slices, taps at full codes, termination at code 8, pads and 100 ohm), the retime clocks drive the retime block with its outputs on the mux data pins, and ck_div drives the four-stage divider. Command: `signoff sim signoff/lane.toml dcc_sweep --corner C`.
 
-| Corner | dcc_min_pct | dcc_max_pct | dcc_range_pct | dcc_span_pct | dcc_max_step_pct | dcc_min_step_pct | duty at code 64 (%) | code nearest 50% |
+| Corner | dcc_min_pct | dcc_max_pct | dcc_range_pct | dcc_span_pct | dcc_max_step_pct | dcc_min_step_pct | duty at code 64 (%) | dcc_code_50 |
 |---|---|---|---|---|---|---|---|---|
-| tt | −10.43 | +10.29 | 10.29 | 10.43 | 0.201 | 0.144 | 51.08 | 57 (50.06%) |
-| ss | −10.63 | +10.50 | 10.50 | 10.63 | 0.212 | 0.143 | 50.81 | 58 (49.93%) |
-| ff | −10.61 | +10.46 | 10.46 | 10.61 | 0.203 | 0.146 | 51.22 | 56 (50.02%) |
+| tt | −10.38 | +10.30 | 10.30 | 10.38 | 0.207 | 0.140 | 50.83 | 58 (49.97%) |
+| ss | −10.66 | +10.53 | 10.53 | 10.66 | 0.215 | 0.145 | 50.56 | 60 (49.98%) |
+| ff | −10.58 | +10.40 | 10.40 | 10.58 | 0.208 | 0.139 | 51.39 | 55 (50.05%) |
 
-Every step is positive, so the code is monotonic at each corner. The range stays within 10.3 to 10.6% from ss to ff, inside the window of 8 to 12%. The largest step (0.21%) is at the end codes, where the 1/I slope is steepest.
+Every step is positive, so the code is monotonic at each corner. The range stays within 10.3 to 10.7% from tt to ss, inside the window of 8 to 12%. The largest step (0.21%) is at the end codes, where the 1/I slope is steepest. The lane takes dcc_code_50, the code whose ck_mux duty is nearest 50%, at each corner.
 
-Code 64 leaves ck_mux about 1% high, so the tt code for 50.0% is 57. With an ideal clock and a 30 fF load, dcc_delay alone gave 49.9% at code 64 (quick bench, tt) and clkrx adds 0.2%, so most of the offset comes from the clkbuf. The loop finds its own code, and the range is measured from code 64, so the offset only costs about 1% of range on the low side.
+Code 64 leaves ck_mux 0.6 to 1.4% high, so the tt code for 50.0% is 58. With an ideal clock and a 30 fF load, dcc_delay alone gave 49.9% at code 64 (quick bench, tt) and clkrx adds 0.2%, so most of the offset comes from the clkbuf and its load. The loop finds its own code, and the range is measured from code 64, so the offset only costs about 1% of range on the low side.
+
+The deck runs one short transient per code from the op of that code and takes the high phase of the second period over the source period. At ss the duty of the second period was within 0.035% of the same period of the retime data pattern in longer runs, smoothly over the codes, and steps of 5 ps at most kept the steps within 0.006% of a run with 2 ps steps. A single transient that steps through the codes saves nothing, because after a code change the DAC references settle with a time constant near 1.2 ns, and 1% of a step takes about ten periods. The sweep took 864, 769 and 1457 CPU s at tt, ss and ff, with the machine loaded by about six other runs. The clock path alone, the same deck without the loads run directly in ngspice, takes 102 CPU s at tt, so the load takes nearly 90% of the time. The old light bench took 724 CPU s at tt with three periods per code.
 
 ## End codes and the divider
 
-Bench `benches/dcc_ends.sp` runs clkrx, dcc_delay at code 0 and at code 127, clkbuf and four div2 in a chain, with inputs of 45% and 55%. Reset is released at 4 ns, and from 30 ns each divided clock must show two periods of the 80 MHz output with every period at exactly 2, 4, 8 and 16 clock periods (within a quarter of a clock period). Command: `signoff sim CONFIG dcc_ends --corner ss`.
+Bench `benches/dcc_ends.sp` runs clkrx, dcc_delay at code 0 and at code 127 and clkbuf in the same real load as dcc_sweep, with inputs of 45% and 55%. The divider chain is the one on ck_div. Reset is released at 2 ns, and from 8 ns each divided clock must show two periods of the 80 MHz output with every period at exactly 2, 4, 8 and 16 clock periods (within a quarter of a clock period). Command: `signoff sim signoff/lane.toml dcc_ends --corner C`.
 
-| duty_in | Code | Shortest ck_mux phase (ps) | Divider faults |
-|---|---|---|---|
-| 0.45 | 0 | 264.1 | 0 |
-| 0.45 | 127 | 348.8 | 0 |
-| 0.55 | 0 | 360.2 | 0 |
-| 0.55 | 127 | 252.1 | 0 |
+| duty_in | Code | Shortest ck_mux phase at tt (ps) | at ss (ps) | at ff (ps) | Divider faults |
+|---|---|---|---|---|---|
+| 0.45 | 0 | 273.9 | 260.0 | 278.9 | 0 |
+| 0.45 | 127 | 344.5 | 350.5 | 337.2 | 0 |
+| 0.55 | 0 | 355.9 | 357.5 | 357.6 | 0 |
+| 0.55 | 127 | 262.1 | 253.5 | 258.4 | 0 |
 
-The deck prints dcc_ends_short_phase_ps = 252.06 and dcc_ends_failures = 0 at ss. The shortest phase stays above the 240 ps that div2 is designed for.
+The deck prints dcc_ends_short_phase_ps = 262.06, 253.49 and 258.41 and dcc_ends_failures = 0 at tt, ss and ff. The shortest phase stays above the 240 ps that div2 is designed for. The runs took 288, 196 and 261 CPU s.
 
 ## Failures met
 

@@ -20,3 +20,15 @@ The e outputs now come from TSPC n-latches clocked by ckb, transparent while ck 
 | n-latches on ckb | 240 ps | 0 | 192 |
 | n-latches on ckb | 390.6 ps | 0 | 192 |
 | n-latches on ckb | 541.25 ps | 0 | 192 |
+
+## With the mux slices as load
+
+The ser testbench now loads the retime outputs with the driver's mux slices and clocks them from clkbuf. The short-phase runs below came from a variant of the deck, not kept, that drove the clkbuf inputs from a separate source through 300 ohm and chose between it and the DCC outputs with a 1 mohm and 1 Tohm resistor pair (doc/notes/ser-timing.md). The bit order still holds with 240 ps phases. The o outputs, however, change in the high phase of ck_ret, and at ss they need longer than 240 ps to settle, so they settle after their mux branch is selected (ret_settle_ps below, from doc/notes/retime-buffer.md).
+
+| Corner | High phase at ck_mux | ser_errors | ser_bits | ret_settle_ps | Worst pin |
+|---|---|---|---|---|---|
+| ss | 239.9 ps | 0 | 192 | −51.1 | main_o |
+| ss | 541.3 ps | 0 | 192 | 4.6 | main_e |
+| ff | 240.0 ps | 0 | 192 | 59.3 | main_o |
+
+Command: that variant of the ser deck, run with `signoff sim` at each corner with `--at high=240p` (541.25p for the long high phase).

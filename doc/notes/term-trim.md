@@ -12,7 +12,7 @@ At tt the codes span 67.2 ohm (code 0) to about 41 ohm (code 15), a ratio of 1.6
 
 ## Capacitance
 
-The rl bench prints the per-side capacitance at 1.28 GHz from the differential port impedance, pads and wire estimates included: 0.78 pF at tt, 0.70 pF at ss and 0.86 pF at ff. It is highest at ff because at code 3 most switch drains hang behind their legs.
+The rl bench prints the per-side capacitance at 1.28 GHz from the differential port impedance, pads and wire estimates included: 0.78 pF at tt, 0.71 pF at ss and 0.84 pF at ff (`signoff sim signoff/lane.toml rl --corner C`, with the mux slices clocked from the real clock tree). It is highest at ff because at code 3 most switch drains hang behind their legs. The worst return loss to 1.28 GHz is −16.3 dB at tt, −17.1 dB at ss and −15.7 dB at ff.
 
 ## What failed
 
