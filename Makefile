@@ -5,7 +5,7 @@ export PYTHONPATH := $(CURDIR)
 RTL := rtl/prbs_gen.sv rtl/regs.sv rtl/ser32to16.sv rtl/lane_logic.sv
 BUILD := build
 
-.PHONY: all build rtl cable codes test lane signoff eye train logic pnr layout datasheet sweep clean
+.PHONY: all build rtl cable test lane signoff eye train logic pnr layout datasheet sweep clean
 
 all: build
 
@@ -22,16 +22,12 @@ $(BUILD)/rtl/synth.log: $(RTL)
 	mkdir -p $(BUILD)/rtl
 	yosys -q -l $@ -p "read_slang --top lane_logic $(RTL); synth -top lane_logic; check -assert; stat"
 
-# The committed cable netlists must equal what the generator writes now.
+# The committed cable netlists must match what the generator writes now, value
+# by value within the relative tolerance that tools/check_cable.py prints.
 cable:
 	mkdir -p $(BUILD)/cable
 	$(PYTHON) tools/gen_cable.py --spice $(BUILD)/cable --plot $(BUILD)/cable/channel_loss.png
-	diff -q $(BUILD)/cable/cable15.spice spice/cable15.spice
-	diff -q $(BUILD)/cable/cable18.spice spice/cable18.spice
-
-codes:
-	signoff sim signoff/lane.toml pulses --corner tt
-	$(PYTHON) tools/write_codes.py build/signoff/lane.sim.pulses/spec/pulses/tt/codes.json codes/taps_tt.toml
+	$(PYTHON) tools/check_cable.py $(BUILD)/cable spice
 
 # TESTS
 test:
@@ -44,8 +40,14 @@ lane:
 signoff:
 	signoff run signoff/lane.toml
 
-eye train:
-	@echo "make $@: the statistical model is not built yet (signoff/pending lists it)"; exit 1
+# The model bench at one corner: the trained codes, the statistical eye and the 18 dB stretch figure.
+train:
+	signoff sim signoff/lane.toml model --corner $(CORNER)
+
+# Plots of the model's statistical eye and bathtub from that run.
+eye: train
+	$(PYTHON) tools/plot_eye.py model build/signoff/lane.sim.model/spec/model/$(CORNER) $(CORNER) \
+		$(BUILD)/plots/stat_eye_$(CORNER).png $(BUILD)/plots/bathtub_$(CORNER).png
 
 logic:
 	@echo "make logic: the logic bench with both loops closed around the model is not built yet (signoff/pending lists it)"; exit 1

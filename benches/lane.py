@@ -1,58 +1,456 @@
 #!/usr/bin/env python3
 
+import json
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cadcabledrive import cable, measure, prbs, spice, waveform  # noqa: E402
+from cadcabledrive import cable, measure, model, prbs, spice, waveform  # noqa: E402
 
 UI = 1.0 / 2.56e9
 CK_PERIOD = 2 * UI
 T_CK160 = 8 * CK_PERIOD
+TAPS = ("pre", "main", "post")
+CODE_WIDTHS = {"pre": 5, "main": 5, "post": 5, "term": 4, "dcc": 7}
+REGISTERS = {"term": 0x04, "dcc": 0x05, "ctrl": 0x00}
+OVERRIDE = {"term": 0x10, "dcc": 0x80}
+CTRL_RUN_PRBS7 = 0x05
 RTL = ["rtl/prbs_gen.sv", "rtl/regs.sv", "rtl/ser32to16.sv", "rtl/lane_logic.sv", "benches/lane_words_tb.sv"]
 LEVELS = ["spice/ser16to2.spice", "spice/driver.spice", "spice/lane.spice"]
-CODE_WIDTHS = {"pre": 5, "main": 5, "post": 5, "term": 4, "dcc": 7}
-# Integration method by corner: with the trapezoidal rule the ss run crawled at
-# 1e-16 s steps for minutes at a time, and with gear the tt run did
-# (doc/notes/lane-bench-speed.md).
-METHOD = {"ss": "gear"}
+CABLES = {name: cable.read_subcircuit(ROOT / "spice" / f"{name}.spice") for name in ("cable15", "cable18")}
 
-# RUN LENGTH
+# MODEL ASSUMPTIONS
+JITTER_RMS = 1e-12      # random jitter at the far end, s
+NOISE_RMS = 1e-3        # noise at the receiver, V
+FIRST_CODES = {"pre": 1, "main": 31, "post": 26}  # bias of the first pulse run: the codes trained at tt
+
+# PULSE PLAN
+# One isolated 1 on each tap over a run of 0s on every tap; the quiet
+# stretch before the first pulse gives the baseline.
+SETTLE_UI = 24
+SPACING_UI = 48
+PRE_UI = 4
+POST_UI = 40
+PULSE_UI = SETTLE_UI + SPACING_UI * len(TAPS) + 8
+
+# LANE RUN
 T_FIRST_EDGE = 3.3e-9   # expected first ck160 edge after reset; the run measures the real one
 LAUNCH_MARGIN = 1.5e-9  # least distance between a word change at the flip-flop row and a ck160 edge
-T_DATA = 19e-9          # far-end data valid from here on (reset and pipeline fill)
+T_DATA = 19e-9 + CABLES["cable15"].delay  # far-end data valid from here on
 N_BITS = 130            # compared bits, more than one PRBS7 period
 T_STOP = T_DATA + (N_BITS + 6) * UI
+T_SUPPLY = 10e-9        # the on-chip supply has settled from here on
 
 
-def load_codes():
-    codes = {}
-    for name in ("taps_tt.toml", "blocks_tt.toml"):
-        with open(ROOT / "codes" / name, "rb") as handle:
-            codes.update(tomllib.load(handle))
-    return codes
+class Clock(NamedTuple):
+    dcc_code: int
+    duty_pct: float     # ck_mux high time over the period
+    rise_s: float       # a ck_mux rising edge, from the start of the source's period
 
 
-def logic_words(run_dir, codes):
+class Training(NamedTuple):
+    term_code: int
+    term_ohm: float
+    clock: Clock
+    codes: dict             # pre, main, post and term
+    first: tuple            # codes found on the first pulses
+    pulses: model.TapPulses
+    conditions: model.Conditions
+    search: model.Search
+    eye: model.StatisticalEye
+
+
+# DECK PIECES
+
+def pins(name, width, value, vdd):
+    """Static code pins, each through a gate's output resistance."""
+    lines = []
+    for bit in range(width):
+        level = vdd if (value >> bit) & 1 else 0.0
+        lines.append(f"v{name}{bit} s{name}{bit} 0 {level}")
+        lines.append(f"r{name}{bit} s{name}{bit} {name}{bit} 1k")
+    return "\n".join(lines)
+
+
+def bus(prefix, width):
+    return " ".join(f"{prefix}{bit}" for bit in range(width))
+
+
+def driver_pins(codes, vdd):
+    return "\n".join([pins(tap, 5, codes[tap], vdd) for tap in TAPS] + [pins("term", 4, codes["term"], vdd)])
+
+
+DRIVER = ("xdrv pre_e pre_o main_e main_o post_e post_o ck_mux ckb_mux "
+          + " ".join(bus(tap, 5) for tap in TAPS) + " " + bus("term", 4) + " iref txp txn vdd 0 driver\n"
+          "xpadp txp tx_p vdd 0 pad\n"
+          "xpadn txn tx_n vdd 0 pad")
+
+
+def clock_tree(vdd, dcc_code, running=True, retime_out="r"):
+    """CKIN through 50 ohm per side into the pads, clkrx, the DCC and clkbuf, with
+    clkbuf's retime and divider outputs loaded by their real blocks. With
+    retime_out empty the retimer drives the mux slices' data pins."""
+    outputs = " ".join(f"{retime_out}{tap}_{side}" for tap in TAPS for side in "eo")
+    if running:
+        source = (f"vckp ckp_src 0 pulse(0.7 1.1 0 60p 60p {CK_PERIOD / 2 - 60e-12} {CK_PERIOD})\n"
+                  f"vckn ckn_src 0 pulse(1.1 0.7 0 60p 60p {CK_PERIOD / 2 - 60e-12} {CK_PERIOD})")
+    else:
+        source = "vckp ckp_src 0 1.1\nvckn ckn_src 0 0.7"
+    tree = f"""{source}
+rckp ckp_src ckin_p 50
+rckn ckn_src ckin_n 50
+{pins("dcc", 7, dcc_code, vdd)}
+xpadckp ckp ckin_p vdd 0 pad
+xpadckn ckn ckin_n vdd 0 pad
+xclkrx ckp ckn ck ckb vdd 0 clkrx
+xdcc ck ckb {bus("dcc", 7)} dck dckb vdd 0 dcc_delay
+xclkbuf dck dckb ck_mux ckb_mux ck_ret ckb_ret ck_div vdd 0 clkbuf"""
+    if not running:
+        # A load of gates draws no current at DC, and the dynamic nodes of the
+        # retimer and divider have no operating point of their own.
+        return tree
+    return tree + f"""
+
+* RETIME AND DIVIDER ON THE TREE
+vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+rrst rst_src rst 100
+vlow low_src 0 0
+rlowe low_src ret_e 300
+rlowo low_src ret_o 300
+xretime ret_e ret_o ck_ret ckb_ret {outputs} vdd 0 retime
+xdiv640 ck_div rst ck640 ck640b vdd 0 div2
+xdiv320 ck640 rst ck320 ck320b vdd 0 div2
+xdiv160 ck320 rst ck160 ck160b vdd 0 div2
+xdiv80 ck160 rst ck80 ck80b vdd 0 div2"""
+
+
+def far_end(cable_name):
+    return f"""xcable tx_p tx_n rx_p rx_n {cable_name}
+crxp rx_p 0 200f
+crxn rx_n 0 200f
+rrx rx_p rx_n 100"""
+
+
+def includes(header, netlist, cable_name=None):
+    lines = [f".include {header}", f".include {netlist}", f".include {ROOT / 'spice' / 'driver.spice'}"]
+    if cable_name:
+        lines.append(f".include {ROOT / 'spice' / f'{cable_name}.spice'}")
+    return "\n".join(lines)
+
+
+# TERMINATION SEARCH
+
+def term_deck(header, netlist, vdd):
+    return f"""* cadcabledrive termination trim search on a replica
+{includes(header, netlist)}
+vsupply vdd 0 {vdd}
+vrp rp 0 {vdd - 0.3}
+vrn rn 0 {vdd - 0.3}
+{pins("term", 4, 0, vdd)}
+xrep rp rn {bus("term", 4)} vdd 0 term
+.control
+set num_threads=1
+let code = 0
+while code < 16
+  let rest = code
+  let bit = 0
+  while bit < 4
+    let level = {vdd} * (rest - 2 * floor(rest / 2))
+    let rest = floor(rest / 2)
+    alter vterm$&bit dc = $&level
+    let bit = bit + 1
+  end
+  op
+  let ohm = 0.3 / abs(i(vrp))
+  echo "term_ohm $&code $&ohm"
+  destroy
+  let code = code + 1
+end
+quit
+.endc
+.end
+"""
+
+
+def search_term(bench):
+    log = spice.run(bench.run_dir, "term", term_deck(bench.header, bench.netlist, bench.vdd))
+    rows = spice.echoed(log, "term_ohm", 2)
+    table = {int(code): ohm for code, ohm in rows}
+    if sorted(table) != list(range(16)):
+        raise SystemExit("lane: the termination search did not report every code")
+    code = min(table, key=lambda key: abs(table[key] - 50.0))
+    return code, table[code]
+
+
+# DCC SEARCH
+
+def dcc_deck(header, netlist, vdd, codes):
+    # Duty at ck_mux rises with the code, so a successive approximation ends
+    # on the last code at or under 50 % and has also run the code above it.
+    return f"""* cadcabledrive DCC code search at the mux clock pins
+{includes(header, netlist)}
+vsupply vdd 0 {vdd}
+iref 0 iref 100u
+{clock_tree(vdd, 64, retime_out="")}
+{driver_pins(codes, vdd)}
+{DRIVER}
+rload tx_p tx_n 100
+.save v(ck_mux)
+.control
+set num_threads=1
+let code = 0
+let weight = 64
+while weight >= 1
+  let trial = code + weight
+  let rest = trial
+  let bit = 0
+  while bit < 7
+    let level = {vdd} * (rest - 2 * floor(rest / 2))
+    let rest = floor(rest / 2)
+    alter vdcc$&bit dc = $&level
+    let bit = bit + 1
+  end
+  tran 5p 6.2n 3n 10p
+  meas tran rise1 when v(ck_mux)={vdd / 2} rise=1
+  meas tran fall1 when v(ck_mux)={vdd / 2} fall=1 td=$&rise1
+  meas tran rise2 when v(ck_mux)={vdd / 2} rise=1 td=$&fall1
+  meas tran fall2 when v(ck_mux)={vdd / 2} fall=1 td=$&rise2
+  meas tran rise3 when v(ck_mux)={vdd / 2} rise=1 td=$&fall2
+  let duty = 100 * ((fall1 - rise1) + (fall2 - rise2)) / (rise3 - rise1)
+  echo "dcc_duty $&trial $&duty $&rise1 $&rise3"
+  if duty <= 50
+    let code = trial
+  end
+  let weight = floor(weight / 2)
+  destroy
+end
+quit
+.endc
+.end
+"""
+
+
+def search_dcc(bench, codes):
+    log = spice.run(bench.run_dir, "dcc", dcc_deck(bench.header, bench.netlist, bench.vdd, codes))
+    rows = spice.echoed(log, "dcc_duty", 4)
+    if len(rows) != 7:
+        raise SystemExit(f"lane: the DCC search reported {len(rows)} steps, 7 expected")
+    for code, duty, first, last in rows:
+        if not 0.9 * 2 * CK_PERIOD < last - first < 1.1 * 2 * CK_PERIOD or not 20 < duty < 80:
+            raise SystemExit(f"lane: the DCC search measured no clean clock at code {code:.0f}")
+
+    # The last code at or under 50 % and the one above it were both run, except at the ends.
+    below = [row for row in rows if row[1] <= 50.0]
+    above = [row for row in rows if row[1] > 50.0]
+    candidates = ([max(below, key=lambda row: row[0])] if below else []) + \
+                 ([min(above, key=lambda row: row[0])] if above else [])
+    code, duty, rise, _ = min(candidates, key=lambda row: abs(row[1] - 50.0))
+    return Clock(int(code), duty, rise % CK_PERIOD)
+
+
+# TAP DAC LEVELS
+
+def dac_deck(header, netlist, vdd, codes):
+    # Far-end DC level against each tap's code, the others at their codes.
+    sweeps = []
+    for index, tap in enumerate(TAPS):
+        sweeps += ["let code = 0", "while code < 32"]
+        for bit in range(5):
+            sweeps += [f"  let level = {vdd} * (floor(code / {2 ** bit}) % 2)", f"  alter v{tap}{bit} dc = $&level"]
+        sweeps += ["  op", "  let level = v(rx_p) - v(rx_n)", f"  echo \"dac_level {index} $&code $&level\"",
+                   "  destroy", "  let code = code + 1", "end"]
+        for bit in range(5):
+            sweeps.append(f"alter v{tap}{bit} dc = {vdd if (codes[tap] >> bit) & 1 else 0.0}")
+    sweep_text = "\n".join(sweeps)
+    return f"""* cadcabledrive tap DAC levels at the far end
+{includes(header, netlist, "cable15")}
+vsupply vdd 0 {vdd}
+iref 0 iref 100u
+{clock_tree(vdd, 64, running=False)}
+{driver_pins(codes, vdd)}
+vhigh high_src 0 {vdd}
+{chr(10).join(f"r{tap}{side} high_src b{tap}_{side} 300" for tap in TAPS for side in "eo")}
+{chr(10).join(f"xb{tap}_{side} b{tap}_{side} {tap}_{side} vdd 0 retime_buf" for tap in TAPS for side in "eo")}
+{DRIVER}
+{far_end("cable15")}
+.control
+set num_threads=1
+{sweep_text}
+quit
+.endc
+.end
+"""
+
+
+def dac_tables(bench, codes):
+    log = spice.run(bench.run_dir, "dac", dac_deck(bench.header, bench.netlist, bench.vdd, codes))
+    levels = np.full((len(TAPS), 32), np.nan)
+    for index, code, level in spice.echoed(log, "dac_level", 3):
+        levels[int(index), int(code)] = level
+    if not np.all(np.isfinite(levels)):
+        raise SystemExit("lane: the DAC sweep did not report every code")
+    # Pre and post are wired to subtract, so their far-end level falls with the code.
+    return {tap: np.abs(row - row[0]) for tap, row in zip(TAPS, levels)}
+
+
+# PULSE RESPONSES
+
+def data_pwl(bits, first_change, vdd, edge=40e-12):
+    points = [(0.0, bits[0] * vdd)]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            when = first_change + (index - 1) * CK_PERIOD
+            points.append((when - edge / 2, bits[index - 1] * vdd))
+            points.append((when + edge / 2, bits[index] * vdd))
+    return "pwl(" + " ".join(f"{when:.5e} {level:.4g}" for when, level in points) + ")"
+
+
+def pulse_slot(tap):
+    return SETTLE_UI + SPACING_UI * TAPS.index(tap)
+
+
+def pulse_deck(header, netlist, vdd, codes, clock, cable_name, out_file):
+    # The retimer changes e just after ck_mux falls and o just after it rises,
+    # so each settles while its branch is deselected; the sources do the same
+    # on the ck_mux phase that the DCC search measured.
+    high = clock.duty_pct / 100 * CK_PERIOD
+    change = {"e": clock.rise_s + high + 0.12e-9, "o": clock.rise_s + CK_PERIOD + 0.12e-9}
+    sources = []
+    for tap in TAPS:
+        serial = np.zeros(PULSE_UI, dtype=int)
+        serial[pulse_slot(tap)] = 1
+        for side, stream in (("e", serial[0::2]), ("o", serial[1::2])):
+            sources.append(f"v{tap}{side} s{tap}_{side} 0 {data_pwl(stream, change[side], vdd)}")
+            sources.append(f"r{tap}{side} s{tap}_{side} b{tap}_{side} 300")
+            sources.append(f"xb{tap}_{side} b{tap}_{side} {tap}_{side} vdd 0 retime_buf")
+    t_stop = PULSE_UI * UI + CABLES[cable_name].delay + 2e-9
+    return f"""* cadcabledrive tap pulse responses through {cable_name}
+{includes(header, netlist, cable_name)}
+vsupply vdd 0 {vdd}
+iref 0 iref 100u
+{clock_tree(vdd, clock.dcc_code)}
+{driver_pins(codes, vdd)}
+{chr(10).join(sources)}
+{DRIVER}
+{far_end(cable_name)}
+.save v(rx_p) v(rx_n) v(ck_mux)
+.tran 2p {t_stop} 0 10p
+.control
+set num_threads=1
+run
+wrdata {out_file} v(rx_p)-v(rx_n) v(ck_mux)
+quit
+.endc
+.end
+"""
+
+
+def take_pulses(bench, codes, clock, cable_name, tables):
+    name = f"pulses_{cable_name}_{codes['pre']}_{codes['main']}_{codes['post']}"
+    out = bench.run_dir / f"{name}.txt"
+    spice.run(bench.run_dir, name, pulse_deck(bench.header, bench.netlist, bench.vdd, codes, clock, cable_name, out))
+    traces = waveform.read_wrdata(out, names=["v", "ck_mux"])
+    time, v = traces["v"]
+    delay = CABLES[cable_name].delay
+
+    # Each bit slot opens at the ck_mux edge that selects it; the pulse of a
+    # data bit is read from PRE_UI before to POST_UI after that slot's edge.
+    rise = measure.rising_edges(*traces["ck_mux"], bench.vdd / 2)
+    rise = rise[rise > 3e-9]
+    slot_zero = rise[0] - CK_PERIOD * np.floor(rise[0] / CK_PERIOD)
+    quiet = slot_zero + delay + np.array([SETTLE_UI - 8, SETTLE_UI - 2]) * UI
+    window = (time >= quiet[0]) & (time < quiet[1])
+    baseline = float(np.mean(v[window]))
+
+    # A 1 in the pre stream at slot s is data bit s + 1, and in the post stream bit s - 1.
+    grid = np.arange(-PRE_UI * UI, POST_UI * UI, UI / 32)
+    pulses = {}
+    for tap, shift in zip(TAPS, (1, 0, -1)):
+        start = slot_zero + delay + (pulse_slot(tap) + shift) * UI
+        pulses[tap] = np.interp(start + grid, time, v) - baseline
+    path = bench.run_dir / f"{name}.pulse"
+    model.write_pulses(path, grid, pulses["pre"], pulses["main"], pulses["post"])
+    return model.read_pulses(path, tuple(codes[tap] for tap in TAPS), tuple(tables[tap] for tap in TAPS))
+
+
+# TRAINING
+
+def pulse_bias(codes):
+    """Each tap at its code, but at least 1: a tap at code 0 has no pulse to scale."""
+    return {tap: max(code, 1) for tap, code in zip(TAPS, codes)}
+
+
+def train(bench):
+    term_code, term_ohm = search_term(bench)
+    clock = search_dcc(bench, dict(FIRST_CODES, term=term_code))
+    conditions = model.Conditions(ui=UI, jitter_rms=JITTER_RMS, noise_rms=NOISE_RMS,
+                                  duty_error_pct=clock.duty_pct - 50.0)
+
+    # first pass at a fixed bias, second at the codes that the first found
+    codes = dict(FIRST_CODES, term=term_code)
+    pulses = take_pulses(bench, codes, clock, "cable15", dac_tables(bench, codes))
+    first = model.search_codes(pulses, conditions).best.codes
+    if pulse_bias(first) != FIRST_CODES:
+        codes = dict(pulse_bias(first), term=term_code)
+        pulses = take_pulses(bench, codes, clock, "cable15", dac_tables(bench, codes))
+    search = model.search_codes(pulses, conditions)
+    eye = model.statistical_eye(pulses, search.best.codes, conditions)
+    return Training(term_code, term_ohm, clock, dict(zip(TAPS, search.best.codes), term=term_code), first,
+                    pulses, conditions, search, eye)
+
+
+def register_writes(training, path):
+    writes = model.register_writes(tuple(training.codes[tap] for tap in TAPS))
+    writes.append((REGISTERS["term"], OVERRIDE["term"] | training.term_code))
+    writes.append((REGISTERS["dcc"], OVERRIDE["dcc"] | training.clock.dcc_code))
+    writes.append((REGISTERS["ctrl"], CTRL_RUN_PRBS7))
+    path.write_text("".join(f"write {address:02x} {data:02x}\n" for address, data in writes))
+
+
+def write_model_record(path, training):
+    eye = training.eye
+    ones, zeros = eye.contour()
+    record = {"search": training.search.as_dict(), "eye": eye.as_dict(), "first_codes": list(training.first),
+              "taken": list(training.pulses.taken), "phases_ui": eye.phases.tolist(), "ber": eye.ber.tolist(),
+              "contour_ones_v": ones.tolist(), "contour_zeros_v": zeros.tolist()}
+    path.write_text(json.dumps(record, indent=1))
+
+
+def report_training(training, corner):
+    clock = training.clock
+    print(f"corner {corner}: termination code {training.term_code} ({training.term_ohm:.1f} ohm per side on the "
+          f"replica), DCC code {clock.dcc_code} (ck_mux duty {clock.duty_pct:.2f} % for a 50 % input)")
+    first = "/".join(str(code) for code in training.first)
+    taken = "/".join(str(code) for code in training.pulses.taken)
+    print(f"model: pulses of the transistor driver through the cable at the corner, first at codes "
+          f"{FIRST_CODES['pre']}/{FIRST_CODES['main']}/{FIRST_CODES['post']}, whose search gave {first}; "
+          f"the final pulses were taken at {taken}")
+    for line in training.search.report().splitlines() + training.eye.report().splitlines():
+        print(f"model: {line}")
+    print(f"code_pre = {training.codes['pre']}")
+    print(f"code_main = {training.codes['main']}")
+    print(f"code_post = {training.codes['post']}")
+    print(f"code_term = {training.term_code}")
+    print(f"code_dcc = {clock.dcc_code}")
+    print(f"dcc_duty_pct = {clock.duty_pct:.3f}")
+    print(f"stat_eye_height_mv = {training.eye.height_mv:.2f}")
+    print(f"stat_eye_width_ui = {training.eye.width_ui:.3f}")
+
+
+# LANE TRANSIENT
+
+def logic_words(run_dir, writes):
     vvp = run_dir / "lane_words.vvp"
-    params = {
-        "TAP_PRE_RESET": codes["taps"]["pre"],
-        "TAP_MAIN_RESET": codes["taps"]["main"],
-        "TAP_POST_RESET": codes["taps"]["post"],
-        "TERM_RESET": codes["term"]["code"],
-        "DCC_RESET": codes["dcc"]["code"],
-    }
-    command = ["iverilog", "-g2012", "-o", str(vvp), "-s", "lane_words"]
-    command += [f"-Plane_words.{key}={value}" for key, value in params.items()]
-    command += [str(ROOT / path) for path in RTL]
-    subprocess.run(command, check=True)
-    text = subprocess.run(["vvp", "-n", str(vvp)], check=True, capture_output=True, text=True).stdout
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "lane_words"] + [str(ROOT / path) for path in RTL],
+                   check=True)
+    text = subprocess.run(["vvp", "-n", str(vvp), f"+writes={writes}"], check=True, capture_output=True,
+                          text=True).stdout
     (run_dir / "lane_words.log").write_text(text)
 
     words, registers = [], None
@@ -69,15 +467,17 @@ def logic_words(run_dir, codes):
     if not words or registers is None:
         raise SystemExit("lane: the logic printed no words or no codes")
 
-    # The idle half words of the reset synchronisers and the 32:16 pipeline are
-    # left out, so the row captures the first PRBS word on the first ck160 edge.
+    # The idle half words before the first PRBS word are left out, so the row
+    # captures the first PRBS word on the first ck160 edge.
     busy = [index for index, word in enumerate(words) if word]
-    if not busy or busy[0] == 0:
-        raise SystemExit("lane: the logic sent no idle word before its first data")
+    if not busy:
+        raise SystemExit("lane: the logic sent no PRBS word")
+    if busy[0] == 0:
+        raise SystemExit("lane: the logic sent data before its register writes")
     words = words[busy[0]:]
     last = int((T_STOP - T_FIRST_EDGE) / T_CK160)
     if len(words) <= last:
-        raise SystemExit(f"lane: the logic printed {len(words)} words after reset, {last + 1} are needed")
+        raise SystemExit(f"lane: the logic printed {len(words)} words after its writes, {last + 1} are needed")
     return words[:last], registers
 
 
@@ -101,36 +501,22 @@ def word_sources(words, changes, vdd, edge=80e-12):
     return "\n".join(lines)
 
 
-def bus(prefix, width):
-    return " ".join(f"{prefix}{bit}" for bit in range(width))
-
-
-def lane_deck(run_dir, vdd, corner, words, changes, registers, header, netlist):
+def lane_deck(run_dir, vdd, words, changes, registers, header, netlist):
     levels = "\n".join(f".include {ROOT / path}" for path in LEVELS)
     codes_bus = " ".join(bus(name, width) for name, width in CODE_WIDTHS.items())
-
-    # Ideal sources reach every pin through a gate's output resistance; an ideal
-    # source straight onto a gate stalls the time step on its own branch current.
-    drive = [word_sources(words, changes, vdd)]
-    for name, width in CODE_WIDTHS.items():
-        for bit in range(width):
-            level = vdd if (registers[name] >> bit) & 1 else 0.0
-            drive.append(f"v{name}{bit} s{name}{bit} 0 {level}")
-            drive.append(f"r{name}{bit} s{name}{bit} {name}{bit} 1k")
-    drive = "\n".join(drive)
-
+    code_pins = "\n".join(pins(name, width, registers[name], vdd) for name, width in CODE_WIDTHS.items())
     return f"""* cadcabledrive lane, PRBS7 through the 15 dB cable
 .include {header}
 .include {netlist}
 {levels}
-.include {run_dir / 'cable15_ladder.spice'}
+.include {ROOT / 'spice' / 'cable15.spice'}
 
-* SUPPLY THROUGH ITS PADS
-* Bond wire and pad resistance only: with 1 nH in each wire the transient
-* stalled at start-up (doc/notes/lane-bench-speed.md).
+* SUPPLY THROUGH ITS PADS AND BOND WIRES
 vsupply vsup 0 {vdd}
-rpkgp vsup vdd 0.5
-rpkgn vss 0 0.5
+rpkgp vsup pkgp 0.5
+lpkgp pkgp vdd 1n
+rpkgn vss pkgn 0.5
+lpkgn pkgn 0 1n
 
 * CLOCK, 50 OHM PER SIDE, 60 PS EDGES
 vckp ckp_src 0 pulse(0.7 1.1 0 60p 60p {CK_PERIOD / 2 - 60e-12} {CK_PERIOD})
@@ -148,71 +534,108 @@ rrst rst_src rst 100
 * (lane_words.log). Each half word reaches the flip-flop row in the middle of
 * the ck160 cycle before the edge that captures it, and the bench checks that
 * against the transistor ck160 after the run.
-{drive}
+{word_sources(words, changes, vdd)}
+{code_pins}
 
 * LANE
 xlane ckin_p ckin_n {bus("w", 16)} rst iref {codes_bus} tx_p tx_n ck160 ck80 vdd vss lane
 
 * CABLE AND FAR END
-* The cable's ladder without its lossless delay lines (doc/notes/lane-bench-speed.md)
-xcable tx_p tx_n rx_p rx_n cable15
-crxp rx_p 0 200f
-crxn rx_n 0 200f
-rrx rx_p rx_n 100
+{far_end("cable15")}
 
-.options abstol=1e-10 method={METHOD.get(corner, "trap")}
+.save v(rx_p) v(rx_n) i(vsupply) v(ck160) v(vdd) v(vss)
 .tran 5p {T_STOP} 0 20p
 .control
 set num_threads=1
 run
-wrdata {run_dir / 'far.txt'} v(rx_p)-v(rx_n) i(vsupply) v(ck160)
+wrdata {run_dir / 'far.txt'} v(rx_p)-v(rx_n) i(vsupply) v(ck160) v(vdd)-v(vss)
 quit
 .endc
 .end
 """
 
 
-def main():
-    bench = spice.bench_env("lane")
-    header, netlist, run_dir, vdd = bench.header, bench.netlist, bench.run_dir, bench.vdd
-
-    codes = load_codes()
-    words, registers = logic_words(run_dir, codes)
+def run_lane(bench, training):
+    writes = bench.run_dir / "register_writes.txt"
+    register_writes(training, writes)
+    words, registers = logic_words(bench.run_dir, writes)
+    expected = dict(training.codes, dcc=training.clock.dcc_code)
+    if registers != expected:
+        raise SystemExit(f"lane: the logic holds codes {registers}, the training wrote {expected}")
     changes = word_changes(words)
-    ladder = cable.without_delay((ROOT / "spice" / "cable15.spice").read_text())
-    (run_dir / "cable15_ladder.spice").write_text(ladder)
-    spice.run(run_dir, "lane", lane_deck(run_dir, vdd, bench.corner, words, changes, registers, header, netlist), timeout_s=6000)
+    spice.run(bench.run_dir, "lane", lane_deck(bench.run_dir, bench.vdd, words, changes, registers,
+                                               bench.header, bench.netlist), timeout_s=6000)
 
-    far = waveform.read_wrdata(run_dir / "far.txt", names=["vdiff", "isupply", "ck160"])
+    far = waveform.read_wrdata(bench.run_dir / "far.txt", names=["vdiff", "isupply", "ck160", "supply"])
     time, vdiff = far["vdiff"]
     _, isupply = far["isupply"]
-    edges = measure.rising_edges(*far["ck160"], vdd / 2)
+    _, supply = far["supply"]
+    edges = measure.rising_edges(*far["ck160"], bench.vdd / 2)
     margin = measure.launch_margin(edges, changes)
     if margin < LAUNCH_MARGIN:
         raise SystemExit(f"lane: a word changed {1e9 * margin:.2f} ns from a ck160 edge of the transistors")
 
-    # PRBS7 repeats every 127 bits, so the alignment is a rotation of one period.
-    period = np.array(prbs.prbs7(127))
-    trials = []
-    for rotation in range(127):
-        sent = np.resize(np.roll(period, -rotation), N_BITS)
-        trials.append((measure.align_and_count(time, vdiff, sent, UI, T_DATA, N_BITS, latency=0), rotation, sent))
-    found, rotation, sent = min(trials, key=lambda trial: trial[0].errors)
+    found, rotation, sent = measure.align_pattern(time, vdiff, prbs.prbs7(127), UI, T_DATA, N_BITS)
     opening = measure.eye(time, vdiff, sent, UI, T_DATA, found.latency, found.phase)
-    power = measure.power_mw(time, isupply, vdd, T_DATA, time[-1])
+    power = measure.power_mw(time, isupply, bench.vdd, T_DATA, time[-1])
+    settled = time >= T_SUPPLY
+    ripple = 1e3 * float(supply[settled].max() - supply[settled].min())
+    return registers, edges, margin, found, rotation, sent, opening, power, ripple
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
+        raise SystemExit("usage: lane.py model|lane")
+    mode = sys.argv[1]
+    bench = spice.bench_env(mode)
+    training = train(bench)
+    report_training(training, bench.corner)
+
+    if mode == "model":
+        # The 18 dB cable gets taps of its own, searched on its own pulses. The
+        # DAC tables are ratios of DC levels, which a linear cable leaves as they are.
+        tables = dict(zip(TAPS, training.pulses.tables))
+        codes = dict(pulse_bias(training.search.best.codes), term=training.term_code)
+        pulses = take_pulses(bench, codes, training.clock, "cable18", tables)
+        search = model.search_codes(pulses, training.conditions)
+        stretch = model.statistical_eye(pulses, search.best.codes, training.conditions)
+        print(f"model: 18 dB cable, codes {'/'.join(str(code) for code in search.best.codes)}, "
+              f"eye height at 1e-12 {stretch.height_mv:.2f} mV (estimate)")
+        print(f"eye_width_18db_ui = {stretch.width_ui:.3f}")
+        write_model_record(bench.run_dir / "model.json", training)
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
+        return
+
+    registers, edges, margin, found, rotation, sent, opening, power, ripple = run_lane(bench, training)
+    period = np.roll(np.array(prbs.prbs7(127)), -rotation)
+    modelled = model.deterministic_eye(training.pulses, training.search.best.codes, period,
+                                       training.conditions)
+    error_pct = 100 * abs(modelled.height_mv - opening.height_mv) / opening.height_mv
+    write_model_record(bench.run_dir / "model.json", training)
+    (bench.run_dir / "lane.json").write_text(json.dumps({
+        "corner": bench.corner, "rotation": rotation, "latency": found.latency, "phase": found.phase,
+        "eye_phase": opening.phase, "t_data": T_DATA, "ui": UI, "bits": N_BITS, "codes": registers,
+        "model_phase_ui": modelled.phase_ui}, indent=1))
 
     print("netlist: every block from its schematic, with junction areas and estimated wire loads")
-    print(f"codes from the register block: pre {registers['pre']} main {registers['main']} "
+    print(f"codes written through the register port: pre {registers['pre']} main {registers['main']} "
           f"post {registers['post']} term {registers['term']} dcc {registers['dcc']}")
     print(f"logic: half words from the RTL in Icarus, placed between the transistor ck160 edges "
           f"(first edge at {1e9 * edges[0]:.2f} ns, word changes at least {1e9 * margin:.2f} ns from an edge)")
-    print("cable: the 15 dB ladder without its 14.9 ns lossless delay line, so far-end times are 14.9 ns early")
-    print(f"alignment: PRBS7 rotated by {rotation} bits, sampled {found.phase:.2f} UI into each bit")
+    print(f"cable: the 15 dB ladder and its {1e9 * CABLES['cable15'].delay:.1f} ns lossless line; "
+          f"bits compared from {1e9 * T_DATA:.1f} ns")
+    print(f"alignment: PRBS7 rotated by {rotation} bits, sampled {found.phase:.2f} UI into each bit; "
+          f"eye taken at a 0 V slicer, best phase {opening.phase:.2f} UI")
+    print(f"model: deterministic eye of the same {N_BITS} bits, jitter and noise off, "
+          f"{modelled.height_mv:.2f} mV and {modelled.width_ui:.3f} UI")
     print(f"errors = {found.errors}")
     print(f"bits = {found.bits}")
     print(f"eye_height_mv = {opening.height_mv:.2f}")
     print(f"eye_width_ui = {opening.width_ui:.3f}")
+    print(f"model_eye_height_mv = {modelled.height_mv:.2f}")
+    print(f"model_error_pct = {error_pct:.2f}")
     print(f"power_mw = {power:.2f}")
+    print(f"supply_ripple_mv = {ripple:.2f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 

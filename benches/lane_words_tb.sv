@@ -1,19 +1,16 @@
-// Runs the lane logic on ideal clocks and prints the half word launched at every ck160 edge.
+// Runs the lane logic on ideal clocks, writes its registers from a file and prints every half word.
 `timescale 1ns / 1ps
 
 module lane_words #(
-    parameter logic [7:0] CTRL_RESET = 8'h05,
-    parameter logic [4:0] TAP_PRE_RESET = 5'd0,
-    parameter logic [4:0] TAP_MAIN_RESET = 5'd31,
-    parameter logic [4:0] TAP_POST_RESET = 5'd0,
-    parameter logic [4:0] TERM_RESET = 5'd8,
-    parameter logic [7:0] DCC_RESET = 8'd64,
-    parameter int CYCLES = 48
+    parameter int CYCLES = 64
 );
 
     logic rst = 1'b0;
     logic ck160 = 1'b0;
     logic ck80 = 1'b0;
+    logic [7:0] addr = 8'h00;
+    logic [7:0] wdata = 8'h00;
+    logic we = 1'b0;
     logic [7:0] rdata;
     logic [15:0] w;
     logic [4:0] tap_pre;
@@ -22,20 +19,13 @@ module lane_words #(
     logic [3:0] term_code;
     logic [6:0] dcc_code;
 
-    lane_logic #(
-        .CTRL_RESET(CTRL_RESET),
-        .TAP_PRE_RESET(TAP_PRE_RESET),
-        .TAP_MAIN_RESET(TAP_MAIN_RESET),
-        .TAP_POST_RESET(TAP_POST_RESET),
-        .TERM_RESET(TERM_RESET),
-        .DCC_RESET(DCC_RESET)
-    ) logic_core (
+    lane_logic logic_core (
         .rst(rst),
         .ck80(ck80),
         .ck160(ck160),
-        .addr(8'h00),
-        .wdata(8'h00),
-        .we(1'b0),
+        .addr(addr),
+        .wdata(wdata),
+        .we(we),
         .rdata(rdata),
         .word(32'h0000_0000),
         .w(w),
@@ -62,6 +52,40 @@ module lane_words #(
         end
         $display("codes %0d %0d %0d %0d %0d", tap_pre, tap_main, tap_post, term_code, dcc_code);
         $finish;
+    end
+
+    // REGISTER WRITES
+    // One write a word clock, each read back on the next; rdata shows the
+    // addressed register one clock after the address.
+    initial begin : writes
+        string path;
+        int file;
+        int fields;
+        logic [7:0] address;
+        logic [7:0] data;
+
+        if (!$value$plusargs("writes=%s", path))
+            $fatal(1, "lane_words: +writes=FILE is missing");
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "lane_words: cannot open %s", path);
+        repeat (3) @(posedge ck80);
+        while (!$feof(file)) begin
+            fields = $fscanf(file, "write %h %h\n", address, data);
+            if (fields != 2)
+                $fatal(1, "lane_words: unreadable line in %s", path);
+            #1 addr = address;
+            wdata = data;
+            we = 1'b1;
+            @(posedge ck80);
+            #1 we = 1'b0;
+            @(posedge ck80);
+            @(posedge ck80);
+            if (rdata !== data)
+                $fatal(1, "lane_words: register %02h reads %02h after writing %02h", address, rdata, data);
+            $display("write %02h %02h", address, data);
+        end
+        $fclose(file);
     end
 
 endmodule
