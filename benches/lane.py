@@ -610,7 +610,7 @@ def main():
     period = np.roll(np.array(prbs.prbs7(127)), -rotation)
     modelled = model.deterministic_eye(training.pulses, training.search.best.codes, period,
                                        training.conditions)
-    error_pct = 100 * abs(modelled.height_mv - opening.height_mv) / opening.height_mv
+    error_pct = 100 * abs(modelled.height_mv - opening.height_mv) / abs(opening.height_mv)
     write_model_record(bench.run_dir / "model.json", training)
     (bench.run_dir / "lane.json").write_text(json.dumps({
         "corner": bench.corner, "rotation": rotation, "latency": found.latency, "phase": found.phase,

@@ -54,10 +54,12 @@ in this tree, or says plainly that it is pending and why.
      - serious
      - The mux slices drive the tap gates between about 0.9 and 1.3 V.
        The model's pulses are taken with all taps at their codes.
-     - The drv_op bench is an operating point at ss with all codes full
-       and prints the on device's VGD, the off device's VGS and each tail
-       drain (rows drv_*). The pulses bench takes every pulse with the
-       three taps at full code. model_agreement is pending with model.
+     - The drv_op bench is an operating point with all codes full at
+       every corner and prints the on device's VGD, the off device's VGS
+       and each tail drain (rows drv_*). The model and lane benches take
+       every pulse with the three taps biased at their trained codes, and
+       the lane bench holds the model's eye height to the transistors'
+       (row model_agreement at every corner).
    * - 5
      - A 20 mV comparator offset on a 200 mV replica drop is 3.4 trim
        steps, and at ff and −40 °C the loop runs past code 15 and falls
@@ -74,10 +76,9 @@ in this tree, or says plainly that it is pending and why.
      - serious
      - A CPU budget for every bench, recorded by the first CI run.
      - .ci/run prints the time of every bench run after the sign-off run
-       (tools/bench_cpu.py): the CPU seconds that the lane and pulses
+       (tools/bench_cpu.py): the CPU seconds that the lane and model
        commands count themselves, and the wall time of every
-       single-thread deck run. The lane takes far more than its 5 CPU
-       minutes (doc/notes/lane-bench-speed.md).
+       single-thread deck run. doc/cpu-budget.md keeps the table.
    * - 7
      - With 1.0 pF or less per side the return loss holds for any
        termination from 28 to 77 ohm, so the planned return-loss faults
@@ -86,7 +87,11 @@ in this tree, or says plainly that it is pending and why.
      - The faults become the post DAC's MSB leg at half size, a retime
        chain that gives the post tap d[n], and an open contact on one
        termination leg.
-     - Pending: the four faults come with the parts they test
+     - The MSB fault (tests/faults/post_msb_half.patch) fails
+       deemphasis_monotonic and the retime fault
+       (tests/faults/retime_post_current_bit.patch) fails model_agreement,
+       both as [[fault]] entries of signoff/lane.toml. The comparator and
+       layout faults are pending with the parts they test
        (signoff/pending: fault_*).
    * - 8
      - The tails draw their code current whatever the data, so full codes
@@ -118,3 +123,120 @@ in this tree, or says plainly that it is pending and why.
        clock, checked bit 0 first on the 16-bit half words, with ck80
        skewed from 400 ps ahead of ck160 to 1.2 ns behind it (rows
        wordport_failures and wordport_cases).
+
+Review of the first lane
+------------------------
+
+The first lane was read as a designer reads it at a review: the leaf
+netlists, the benches, the measurement code and the results, with short
+runs where a fact could only be settled that way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - The pad diode crawl: the pad's ESD diodes kept the junction
+       model's default series resistance, about 1e-11 ohm, so Newton
+       failed near every edge and the ss lane did not finish in 75
+       minutes.
+     - serious
+     - rs_int=0 on both diodes, as the kit's ESD wrappers have; the
+       trapezoidal rule, default tolerances and the cable's T lines back
+       in the lane and model benches (doc/notes/lane-bench-speed.md).
+     - The lane and model benches at every corner in CI, with the CPU
+       time of each printed.
+   * - 12
+     - The light clock loads: dcc_sweep and dcc_ends loaded ck_mux and
+       ckb_mux with 24 µm of standard nfet and 30 fF, a fraction of the
+       three lvt select switches and their wire, and ck_ret with 40 fF.
+     - serious
+     - Both benches load the tree with the driver level, the retimer and
+       the divider chain; clkbuf's first stage and mux drivers doubled
+       (doc/notes/clkbuf-design.md).
+     - clkbuf_edge and the DCC rows at every corner with the real load.
+   * - 13
+     - The light retime loads: ser.sp loaded each retime output with 10 fF
+       and clocked it from ideal 50 ohm sources.
+     - serious
+     - ser.sp loads the retimer with the driver level and clocks it from
+       clkrx, the DCC and clkbuf; the retimer's output buffer is a cell of
+       its own (retime_buf), resized (doc/notes/retime-buffer.md).
+     - ser_errors at every corner; ser.sp prints how long before its
+       branch is selected each retime output settles (ret_settle_ps).
+   * - 14
+     - The undersized complement inverters: the 2/1 µm inverters in each
+       mux slice drove a 36 µm lvt gate at a fan-out near 12, so the slow
+       fall kept mux_tau over 60 ps at ss.
+     - serious
+     - 6/3 µm times the slice's scale. The cause was measured: the select
+       node's step couples through the data switch's gate onto the weakly
+       held complement (doc/notes/cml-tau.md).
+     - mux_tau at every corner, the launch swing and the lane's eye.
+   * - 15
+     - The tt codes at every corner: the lane ran termination code 8, DCC
+       code 64 and the tt tap codes at ss and ff.
+     - serious
+     - The lane and model benches search the termination and DCC codes
+       and train the taps at the corner, and the lane's logic takes them
+       as register writes (doc/notes/lane-training.md).
+     - The lane prints each corner's codes; the eye and PRBS rows at every
+       corner.
+   * - 16
+     - The eye width window: the PRBS7 rotation was chosen on errors alone,
+       so the phase landed at 0.00 UI and the width was clipped to about
+       0.57 UI at ss and ff; the width also floated off 0 V.
+     - serious
+     - The rotation is chosen on errors and then opening, the eye is
+       scanned over two UIs, and the width is taken where the lowest one
+       is above 0 V and the highest zero below it.
+     - eye_width at every corner; tests/test_measure.py with an offset
+       waveform of either sign, an eye centred near the window edge and
+       one near a rotation boundary.
+   * - 17
+     - The ss-only headroom rows: the nine drv_* rows ran at ss alone, so
+       −40 °C was never reached, while a note said they held at tt and ff.
+     - serious
+     - The rows run at every corner; the notes say which margin is the
+       least (the main tap's off device at ff).
+     - drv_* at every corner.
+   * - 18
+     - The lane supply without bond wires: the decap was sized against
+       1 nH and 0.5 ohm, but the lane kept only the resistance.
+     - minor
+     - The lane's supply has 1 nH and 0.5 ohm in each wire, and the decap
+       a damping leg of poly and gate capacitance that brings the
+       resonance peak from 10.3 to 2.8 ohm.
+     - The lane bench prints the supply's peak-to-peak during PRBS7
+       (row supply_ripple).
+   * - 19
+     - The irreproducible cable check: the regenerated cable netlists
+       differed from the committed ones in the seventh digit under newer
+       numpy and scikit-rf, and make cable stopped.
+     - serious
+     - requirements.txt pins every package that .ci/run installs, and
+       tools/check_cable.py compares the netlists element by element
+       within a relative 1e-5.
+     - make cable in .ci/run; tests/test_cable.py with a seventh-digit
+       move, a changed generator, a changed delay and a hand edit.
+   * - 20
+     - The CPU budget: the first CI run took 76 minutes, with no table of
+       what each bench costs.
+     - serious
+     - The lane runs fast once the diodes are fixed; the table in
+       doc/cpu-budget.md is kept from the times that CI prints.
+     - The per-bench times in the CI log; the whole .ci/run time.
+   * - 21
+     - The pulses' source at the mux slice inputs: driving the mux inputs
+       from the retimer in the pulse runs would hide a retimer fault from
+       the model comparison.
+     - minor
+     - The pulses start at the mux slice inputs, each driven through a
+       copy of retime_buf, with the slices clocked by the real tree.
+     - The retime fault, which the lane's model_agreement catches.
+
