@@ -78,6 +78,18 @@ def pins(name, width, value, vdd):
     return "\n".join(lines)
 
 
+def set_code(name, width, variable, vdd):
+    """Control lines that set the pins made by pins() to the value of a vector."""
+    return f"""  let rest = {variable}
+  let bit = 0
+  while bit < {width}
+    let level = {vdd} * (rest - 2 * floor(rest / 2))
+    let rest = floor(rest / 2)
+    alter v{name}$&bit dc = $&level
+    let bit = bit + 1
+  end"""
+
+
 def bus(prefix, width):
     return " ".join(f"{prefix}{bit}" for bit in range(width))
 
@@ -158,14 +170,7 @@ xrep rp rn {bus("term", 4)} vdd 0 term
 set num_threads=1
 let code = 0
 while code < 16
-  let rest = code
-  let bit = 0
-  while bit < 4
-    let level = {vdd} * (rest - 2 * floor(rest / 2))
-    let rest = floor(rest / 2)
-    alter vterm$&bit dc = $&level
-    let bit = bit + 1
-  end
+{set_code("term", 4, "code", vdd)}
   op
   let ohm = 0.3 / abs(i(vrp))
   echo "term_ohm $&code $&ohm"
@@ -208,14 +213,7 @@ let code = 0
 let weight = 64
 while weight >= 1
   let trial = code + weight
-  let rest = trial
-  let bit = 0
-  while bit < 7
-    let level = {vdd} * (rest - 2 * floor(rest / 2))
-    let rest = floor(rest / 2)
-    alter vdcc$&bit dc = $&level
-    let bit = bit + 1
-  end
+{set_code("dcc", 7, "trial", vdd)}
   tran 5p 6.2n 3n 10p
   meas tran rise1 when v(ck_mux)={vdd / 2} rise=1
   meas tran fall1 when v(ck_mux)={vdd / 2} fall=1 td=$&rise1
@@ -260,9 +258,7 @@ def dac_deck(header, netlist, vdd, codes):
     # Far-end DC level against each tap's code, the others at their codes.
     sweeps = []
     for index, tap in enumerate(TAPS):
-        sweeps += ["let code = 0", "while code < 32"]
-        for bit in range(5):
-            sweeps += [f"  let level = {vdd} * (floor(code / {2 ** bit}) % 2)", f"  alter v{tap}{bit} dc = $&level"]
+        sweeps += ["let code = 0", "while code < 32", set_code(tap, 5, "code", vdd)]
         sweeps += ["  op", "  let level = v(rx_p) - v(rx_n)", f"  echo \"dac_level {index} $&code $&level\"",
                    "  destroy", "  let code = code + 1", "end"]
         for bit in range(5):
