@@ -198,13 +198,13 @@ echo "gate_high_v = $&gate_high"
 echo "gate_low_v = $&gate_low"
 
 * MUX SLICE CURRENTS AND CLOCK PIN LEVELS
-* a slice draws its load supply, its mirror reference and its sense bias from vdd
+* a slice draws its load supply, its mirror reference and its level amplifier's tail from vdd
 let mux_pre_tail = 1000 * abs(@m.xdut.xmux_pre.xmt.msky130_fd_pr__nfet_01v8[id])
 let mux_main_tail = 1000 * abs(@m.xdut.xmux_main.xmt.msky130_fd_pr__nfet_01v8[id])
 let mux_post_tail = 1000 * abs(@m.xdut.xmux_post.xmt.msky130_fd_pr__nfet_01v8[id])
-let mux_pre_ma = 1000 * (abs(@m.xdut.xmux_pre.xps.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmux_pre.xrn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xmux_pre.xms.msky130_fd_pr__nfet_01v8[id]))
-let mux_main_ma = 1000 * (abs(@m.xdut.xmux_main.xps.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmux_main.xrn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xmux_main.xms.msky130_fd_pr__nfet_01v8[id]))
-let mux_post_ma = 1000 * (abs(@m.xdut.xmux_post.xps.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmux_post.xrn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xmux_post.xms.msky130_fd_pr__nfet_01v8[id]))
+let mux_pre_ma = 1000 * (abs(@m.xdut.xmux_pre.xps.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmux_pre.xrn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xmux_pre.xpu.msky130_fd_pr__pfet_01v8[id]))
+let mux_main_ma = 1000 * (abs(@m.xdut.xmux_main.xps.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmux_main.xrn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xmux_main.xpu.msky130_fd_pr__pfet_01v8[id]))
+let mux_post_ma = 1000 * (abs(@m.xdut.xmux_post.xps.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmux_post.xrn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xmux_post.xpu.msky130_fd_pr__pfet_01v8[id]))
 let mux_mw = v(vdd) * (mux_pre_ma + mux_main_ma + mux_post_ma)
 let shunt_main_ma = 1000 * abs(@m.xdut.xmux_main.xsh.msky130_fd_pr__pfet_01v8[id])
 let ck_high = v(ck)

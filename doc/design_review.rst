@@ -240,3 +240,18 @@ runs where a fact could only be settled that way.
        copy of retime_buf, with the slices clocked by the real tree.
      - The retime fault, which the lane's model_agreement catches.
 
+   * - 22
+     - The crossed corners: the locked corners move supply, temperature
+       and the passives together, and the specification's ranges allow
+       crossings they never reach. There clkrx stopped (ss, −40 °C), the
+       mux gate high left its window and the tap off devices lost their
+       VGS margin (ff, 1.71 V, 85 °C, and ss with res low), and dcc_delay
+       left its range window or stopped.
+     - serious
+     - clkrx input stages on lvt devices; the mux slices referenced to a
+       bandgap core in the bias cell, with a start-up that a supply ramp
+       checks; dcc_delay's bias left to the DCC loop's rework and listed.
+     - Own rows at ss and −40 °C and at ff, 1.71 V and 85 °C in
+       lane.toml; bias_startup with the fault bias_no_startup;
+       signoff/crossed/crossed.toml for the passives crossings, run
+       outside CI (doc/notes/crossed-corners.md).

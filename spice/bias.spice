@@ -1,20 +1,75 @@
 .subckt bias iref ib_pre ib_main ib_post ib_mpre ib_mmain ib_mpost vdd vss
+* The taps' DACs take 100 uA copies of the external reference, which sets their current steps.
+* The mux slices take a bandgap voltage over a resistor unit, so that their swing and level,
+* set by resistors of the same unit, do not move with the res corner or the temperature.
 
 * INPUT MIRROR
 xn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xn1 pg iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xp0 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
-* OUTPUT LEGS
-* 100 uA to each consumer, which scales it in its own mirror
+* TAP LEGS
+* 100 uA to each tap, which scales it in its own mirror
 xp1 ib_pre pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xp2 ib_main pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 xp3 ib_post pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xp4 ib_mpre pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xp5 ib_mmain pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xp6 ib_mpost pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-
 * supply decoupling of the mirror gate, so tail steps do not kick the bias
 xcg pg vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* BANDGAP CORE
+* The slices take a current of VBE/R plus a PTAT term over R, so their I x R products are a bandgap
+* voltage times a count of resistor units. Every resistor here and in the slice's level reference is
+* the same 1.41 by 10 um unit, which keeps those ratios exact at every res corner.
+xq1 vss vss na sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2 vss vss eq2 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8
+xr1 nb eq2 vss sky130_fd_pr__res_high_po w=1.41 l=10
+* 8 units a side, with the amplifier tap halfway, which keeps its pfet inputs below 0.45 V
+xra1 na a1 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xra2 a1 a2 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xra3 a2 a3 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xra4 a3 ta vss sky130_fd_pr__res_high_po w=1.41 l=10
+xra5 ta a5 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xra6 a5 a6 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xra7 a6 a7 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xra8 a7 vss vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrb1 nb b1 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrb2 b1 b2 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrb3 b2 b3 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrb4 b3 tb vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrb5 tb b5 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrb6 b5 b6 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrb7 b6 b7 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrb8 b7 vss vss sky130_fd_pr__res_high_po w=1.41 l=10
+xpa na pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xpb nb pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+
+* ERROR AMPLIFIER
+* The amplifier drives the pgb diode through xn5, which runs at the density of its load, so its output
+* sits at the load's gate voltage and the offset does not depend on the gain.
+* A small tail share from the fixed mirror makes xn5 outrun the diode whenever the inputs are equal,
+* which removes the operating point with both PNPs off.
+xpk bt pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpt bt pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xba bda ta bt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbb bo tb bt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xna bda bda vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnb bo bda vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn5 pgb bo vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
+xpd pgb pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+* dominant pole
+xcc bo vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10
+xcb pgb vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* START-UP
+* charges bo while the core carries less than about a fifth of its current
+xss sv pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsn sv iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsu bo sv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SLICE LEGS
+* twice a core branch, 117 uA at tt, and 0.300 V times a resistor unit at every corner
+xp4 ib_mpre pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+xp5 ib_mmain pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+xp6 ib_mpost pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
 
 .ends bias

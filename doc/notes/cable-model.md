@@ -4,7 +4,7 @@ The channel is a coupled differential RLGC ladder that holds the loss, followed 
 
 ## Loss law
 
-We model a low-mass shielded twinax with a delay of 5 ns/m and a loss of 5.0 dB/m at 1.28 GHz, split into a skin term and a dielectric term:
+The model is a low-mass shielded twinax with a delay of 5 ns/m and a loss of 5.0 dB/m at 1.28 GHz, split into a skin term and a dielectric term:
 
 IL(f) = A·√(f / 1.28 GHz) + B·(f / 1.28 GHz)
 

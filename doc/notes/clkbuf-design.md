@@ -33,7 +33,7 @@ At ss the slowest edges are the rises of ck_mux and ckb_mux. The mid-level cross
 
 ## Failures met
 
-- **Mux clock edges close to the limit (dcc_sweep, ss).** The first sizing (first stage 6/3, mux drivers 10/5, retime drivers 6/3) gave 72.7 ps at ss against the 80 ps budget, with 24 µm of standard nfet and 30 fF as the mux load. We raised the first stage to 8/4, the mux drivers to 14/7 and the retime drivers to 8/4, which gave 60.4 ps.
+- **Mux clock edges close to the limit (dcc_sweep, ss).** The first sizing (first stage 6/3, mux drivers 10/5, retime drivers 6/3) gave 72.7 ps at ss against the 80 ps budget, with 24 µm of standard nfet and 30 fF as the mux load. The first stage was raised to 8/4, the mux drivers to 14/7 and the retime drivers to 8/4, which gave 60.4 ps.
 - **Clock tree benched with a fraction of its load (dcc_sweep and dcc_ends, every corner).** Both benches loaded ck_mux and ckb_mux with 24 µm of standard nfet and 30 fF, ck_ret and ckb_ret with 40 fF and ck_div with 10 fF. The real load on each mux clock is the select switches of three lvt mux slices, and the output wires were nowhere in the netlist. With the real blocks instantiated and the wire estimates added, the 8/4 and 14/7 tree gave 88.9 ps at ss, over the row. Without the wire it gave 72.2 ps at ss, 57.9 ps at tt and 46.5 ps at ff, and with three slices at full scale (108 µm) about 100 ps at ss. The load also moves the duty at ck_mux. With the real load and the resized tree, code 64 at tt gives 50.83% against 51.08% before, and the code nearest 50% moved from 57 to 58. Both benches now instantiate the driver, the retime block and the divider chain, and we resized the tree as below.
 
 The figures of the committed tree in the real load come from the new dcc_sweep deck limited to code 64 and run directly in ngspice with the old cell. The sizing attempts used the same circuit at code 64 and ss, with the sizes as subcircuit parameters.

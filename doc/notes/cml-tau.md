@@ -2,7 +2,7 @@
 
 Each mux slice drives the gates of its own tap and is scaled with it (pre 0.3, main 1, post 0.6 in spice/driver.spice), so the load resistors, tail, switches and complement inverters of a slice all follow the tap size and the three slices see about the same time constant. The main tap (220 µm of lvt device) is the reference load.
 
-We take the time constant as the slower of the 20 to 80% rise and fall of the differential gate voltage, divided by ln 4. The swing bench clocks the slices from the real clock tree (the 1.28 GHz source through 50 ohm per side, the clock pads, clkrx, dcc_delay at code 64 and clkbuf, with the retimer and the four div2 stages on the other clkbuf outputs). Each mux data pin is driven by a copy of retime_buf fed through 300 ohm. The row reads the main slice with pre and post off. A second transient puts every tap at full code with pre and post sending the complement of main, as 1010 data does, so that all three taps add at the output. It prints the same figures for all three slices (`*_full_*`).
+The time constant is taken as the slower of the 20 to 80% rise and fall of the differential gate voltage, divided by ln 4. The swing bench clocks the slices from the real clock tree (the 1.28 GHz source through 50 ohm per side, the clock pads, clkrx, dcc_delay at code 64 and clkbuf, with the retimer and the four div2 stages on the other clkbuf outputs). Each mux data pin is driven by a copy of retime_buf fed through 300 ohm. The row reads the main slice with pre and post off. A second transient puts every tap at full code with pre and post sending the complement of main, as 1010 data does, so that all three taps add at the output. It prints the same figures for all three slices (`*_full_*`).
 
 ## Sizing history
 
@@ -19,7 +19,7 @@ After attempt 4 the fall was still slower than the rise (86 ps against 69 ps, 20
 
 The slow fall came from the complement inverters, which were 2/1 µm. Every mux data switch gate is held by whatever drives it, also while its data is static. When ckb rises, the source node of the odd pair (so) drops by about 0.65 V as its select switch turns on, and the gate-source capacitance of the switch xdob pulls its gate (ob) down with it. A 2 µm pfet restores ob only slowly, so xdob conducts less through the whole fall. The even side's gate (e) is driven from outside the slice, by the bench's 200 ohm in the old bench and by retime_buf now, and it sags far less.
 
-We measured this at ss with the mux as it is now and the inverters set back to 2/1 µm for the comparison runs. The figures are from the swing deck as built by `signoff sim signoff/lane.toml swing --corner ss`, rerun in ngspice with the inverter sizes edited. The old bench is the previous swing deck (25 ohm clock sources, 200 ohm data sources).
+This was measured at ss with the mux as it is now and the inverters set back to 2/1 µm for the comparison runs. The figures are from the swing deck as built by `signoff sim signoff/lane.toml swing --corner ss`, rerun in ngspice with the inverter sizes edited. The old bench is the previous swing deck (25 ohm clock sources, 200 ohm data sources).
 
 | Bench drive | Complement inverters | Rise 20-80% | Fall 20-80% | Time constant | Lowest ob |
 |---|---|---|---|---|---|
@@ -49,4 +49,6 @@ With every tap full and adding, the output swings about 1.1 Vppd and the gate-dr
 
 ## Power
 
-The slices draw 7.99 mA at tt in total (14.4 mW at 1.8 V, drv_op at tt), of which 6.73 mA is tail current and the rest is the level regulators of doc/notes/cml-levels.md. Three slices at full scale had drawn 3 x 3.57 mA of tail, 19.3 mW. Scaling saved 7.1 mW (12.2 mW of tail at tt before the regulators went in), and the slices now draw 2.2 mW more than those tails, so the net saving is 4.9 mW. At ss and ff the slices draw 13.1 and 15.4 mW.
+The figures in this paragraph come from the slices as they were before their reference moved to the bandgap core of the bias cell. The slices drew 7.99 mA at tt in total (14.4 mW at 1.8 V, drv_op at tt), of which 6.73 mA was tail current and the rest the level regulators of doc/notes/cml-levels.md. Three slices at full scale had drawn 3 x 3.57 mA of tail, 19.3 mW. Scaling saved 7.1 mW (12.2 mW of tail at tt before the regulators went in), and the slices drew 2.2 mW more than those tails, so the net saving was 4.9 mW. At ss and ff the slices drew 13.1 and 15.4 mW.
+
+With the reference from the bandgap core (117 µA at tt, 99.7 µA at ss, 139 µA at ff; doc/notes/cml-levels.md) the tails are 8.15 mA at tt, and the slices draw 10.44 mA, 18.8 mW (`signoff sim signoff/lane.toml drv_op --corner tt`). At ss and ff they draw 15.2 and 23.6 mW. The larger swing costs 4.4 mW at tt and buys the off-device margin at the crossed corners. mux_tau is then 45.0, 51.6 and 40.2 ps at tt, ss and ff (`signoff sim signoff/lane.toml swing --corner C`), against 44.6, 51.2 and 40.3 ps in the table above.

@@ -50,7 +50,7 @@ The deck prints dcc_ends_short_phase_ps = 262.06, 253.49 and 258.41 and dcc_ends
 
 ## Failures met
 
-- **Cascaded starved stages (quick bench, all corners).** The first cut starved the pull-down of two inverters in a row (Ia in the first, Ib in the second). The trip point of the second stage moved with Ib, so both currents set the delay of the rising edge, the range was nonlinear, and at ss code 0 the output stopped toggling. We moved to one starved stage per input.
+- **Cascaded starved stages (quick bench, all corners).** The first cut starved the pull-down of two inverters in a row (Ia in the first, Ib in the second). The trip point of the second stage moved with Ib, so both currents set the delay of the rising edge, the range was nonlinear, and at ss code 0 the output stopped toggling. The cell moved to one starved stage per input.
 - **DAC mirror ratio moved with the corner (quick bench).** The mirror master was one pfet of w=16 and the legs were w=0.42. The narrow legs carried 150 µA at ss and 245 µA at ff for a reference of 17 to 19 µA, and the range spread from ±12% to ±20%. Building the master from the same unit device brought the DAC current to 85 to 94 µA at every corner.
 - **Pull-up starving through an nfet copy (quick bench, tt).** Starving both edges of one inverter needed a pfet reference, which took its current from an nfet copy of starve_b. The pfet reference needed 1.36 V of Vsg, the copy was left in triode, and the pull-up current was 51 µA at ss and 73 µA at ff against 91 µA in the nfet reference. The starving device next to the output also traded charge with its inner node, and the output stopped toggling. The latch merge needs only nfet references and fixed both.
-- **Latch offset and hysteresis (quick bench, tt and ss).** With a weak cross-coupled pair (1/0.5) after the latch, code 64 gave 48.1% at tt and 46.1% at ss. A strong pair (4/2) latched at ss and code 0 gave 20.8%. We use 2/1 (49.9% at tt and 48.7% at ss with an ideal clock).
+- **Latch offset and hysteresis (quick bench, tt and ss).** With a weak cross-coupled pair (1/0.5) after the latch, code 64 gave 48.1% at tt and 46.1% at ss. A strong pair (4/2) latched at ss and code 0 gave 20.8%. The cell uses 2/1 (49.9% at tt and 48.7% at ss with an ideal clock).

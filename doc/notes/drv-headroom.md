@@ -33,6 +33,6 @@ The first operating point at ss (all codes full, one output at its lowest) had t
 - The mux tail reference was 2 µm wide at 100 µA. Its gate-source voltage at ss left the tail mirror in triode, so the tail gave 1.9 mA instead of 2.9 mA and the swing collapsed.
 - The tap DAC reference ran at 25 µA/µm and left the legs with a saturation voltage of 0.29 V.
 
-We widened both references to 8 µm (12.5 µA/µm), raised the mux level shift until the gate high at ss landed near 1.27 V, and made the mux select and data switches lvt devices of 36 µm, which keeps the tail of the mux out of triode.
+Both references were widened to 8 µm (12.5 µA/µm), and the fix raised the mux level shift until the gate high at ss landed near 1.27 V, and made the mux select and data switches lvt devices of 36 µm, which keeps the tail of the mux out of triode.
 
 Until now the rows ran at ss alone, on the reasoning that the lowest output sets the headroom. The runs at tt and ff show that this holds for VGD and for the tail drain but not for the off device, whose margin is smallest at ff. With the earlier supply-tracking level the rows also held at tt and ff (main VGS margin 36 mV at tt and 17 mV at ff, drv_op with the real clock tree). The regulated level leaves the VGS margins where they were and moves the VGD and tail figures as the table shows.

@@ -74,4 +74,4 @@ With a 240 ps high phase at the mux clock (from a variant of the deck, not kept,
 | ff | 240.0 ps | 59.3 | main_o | 0 |
 | ss, 240 ps low phase | 541.3 ps | 4.6 | main_e | 0 |
 
-At ss main_o and pre_o finish their edges 51 and 37 ps into the selected phase, so the first 51 ps of those UIs carry part of the previous o bit. With a 240 ps low phase the e outputs just make it (4.6 ps). As the delay table shows, a larger buffer cannot recover this, and a stronger retime output stage could. We left retime.spice unchanged, because its capture and hold timing and the bit order hold with the new buffers at every corner and phase. Phases this short occur only at the DCC end codes (252 ps or more at ss, doc/notes/dcc-delay-design.md), which a working loop never holds, and the divider and the bit order are unaffected there.
+At ss main_o and pre_o finish their edges 51 and 37 ps into the selected phase, so the first 51 ps of those UIs carry part of the previous o bit. With a 240 ps low phase the e outputs just make it (4.6 ps). As the delay table shows, a larger buffer cannot recover this, and a stronger retime output stage could. retime.spice was left unchanged, because its capture and hold timing and the bit order hold with the new buffers at every corner and phase. Phases this short occur only at the DCC end codes (252 ps or more at ss, doc/notes/dcc-delay-design.md), which a working loop never holds, and the divider and the bit order are unaffected there.

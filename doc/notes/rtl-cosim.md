@@ -6,7 +6,7 @@ Two faults stopped the first runs of the lane logic in ngspice through d_cosim a
 
 The first wrapper had one output vector of 42 bits (w, the three tap codes, term and dcc). ngspice finished the operating point and then spun at full CPU without advancing the transient, even for a 0.5 ns run. The same wrapper ran correctly as a plain Icarus simulation.
 
-We cut the output width down step by step on a wrapper around lane_logic. Widths of 4 to 32 bits ran, and 33 bits or more hung. The Icarus shim of d_cosim keeps each port's value in one 32-bit VPI vector word, so a wider port cannot be carried.
+The output width was cut down step by step on a wrapper around lane_logic. Widths of 4 to 32 bits ran, and 33 bits or more hung. The Icarus shim of d_cosim keeps each port's value in one 32-bit VPI vector word, so a wider port cannot be carried.
 
 The wrapper now has one input port of 3 bits and two output ports of 16 and 26 bits. The node lists in the deck are unchanged (w0 to w15, then the codes), because d_cosim numbers the nodes across ports in the order of declaration.
 

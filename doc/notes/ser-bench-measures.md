@@ -12,7 +12,7 @@ With `tran 2p` ngspice limits its internal step to 2 ps, and the 55 ns run took 
 
 ## Edges from the waveforms
 
-Once the deck was clocked through clkrx, dcc_delay and clkbuf, the first run at tt gave ser_errors = 1000 from a new check: reset was released 41 ps after a ck_div edge. The old deck counted edges of its ideal clock sources, and the release had been placed against those. The tree delays ck_ret by 787 ps at tt in that run, about one period, so the release moved next to an edge (`signoff sim signoff/lane.toml ser --corner tt`, first deck with the tree). We now release reset 395 ps after source edge 0, and the deck checks that the release lies at least 100 ps from every ck_div edge (reset_lead_ps).
+Once the deck was clocked through clkrx, dcc_delay and clkbuf, the first run at tt gave ser_errors = 1000 from a new check: reset was released 41 ps after a ck_div edge. The old deck counted edges of its ideal clock sources, and the release had been placed against those. The tree delays ck_ret by 787 ps at tt in that run, about one period, so the release moved next to an edge (`signoff sim signoff/lane.toml ser --corner tt`, first deck with the tree). The bench now releases reset 395 ps after source edge 0, and the deck checks that the release lies at least 100 ps from every ck_div edge (reset_lead_ps).
 
 The deck takes every time reference from the waveforms. Edge 0 is the first rising ck_div crossing after rst falls, and ck_ret and the crossing of ck_mux and ckb_mux are found around it. The tree delay is printed from the differential crossing at the clock pins, and the first ck_ret edge after the source starts tells which pin edge feeds edge 0, because the delay exceeds one period at tt and ss. The word changes are checked against the ck160 edges of the transistors, as in the lane bench.
 
