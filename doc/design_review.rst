@@ -228,8 +228,11 @@ runs where a fact could only be settled that way.
      - The CPU budget: the first CI run took 76 minutes, with no table of
        what each bench costs.
      - serious
-     - The lane runs fast once the diodes are fixed; the table in
-       doc/cpu-budget.md is kept from the times that CI prints.
+     - The lane runs fast once the diodes are fixed (414 to 741 CPU s a
+       corner); the table in doc/cpu-budget.md is kept from the times
+       that CI prints. The whole run took 2152 s on a clean clone, over
+       the 30-minute aim by about 6 minutes, most of it in the retime
+       fault's lane reruns.
      - The per-bench times in the CI log; the whole .ci/run time.
    * - 21
      - The pulses' source at the mux slice inputs: driving the mux inputs

@@ -6,79 +6,95 @@ cadcabledrive is the 2.56 Gb/s serial output lane of a hybrid-pixel readout chip
  words 32b @80M ─► RTL 32:16 @160M ─► dff_row ─► tspc_mux2 16:8 ─► 8:4 ─► 4:2 ─► retime ─► cml_mux pre  ─► drv_tap pre  ─┐
                                                                                            cml_mux main ─► drv_tap main ─┼─► term ─► pad ─► cable ─► 100 ohm
                                                                                            cml_mux post ─► drv_tap post ─┘
- CKIN 1.28G ─► pad ─► clkrx ─► dcc_delay ─► clkbuf ─► mux and retime clocks        IREF ─► bias ─► tail DACs and mux tails
+ CKIN 1.28G ─► pad ─► clkrx ─► dcc_delay ─► clkbuf ─► mux and retime clocks        IREF ─► bias ─► tail DACs; bandgap ─► mux tails
                                               └─► div2 ×4: 640M 320M 160M 80M (ck160 and the word clock ck80 go to the logic)
 ```
 
-The FFE taps have no back channel. Their codes come from a search over the driver's own pulse responses through the cable, simulated in transistors, and reach the driver through the register map. Each tap has its own mux slice, so the tap spacing is one UI by construction.
+The FFE taps have no back channel. Their codes come from the lane's own statistical model (cadcabledrive/model.py): the transistor driver's pulse responses through the cable, simulated at the corner, give the statistical eye of every tap code, and the best of all 32,768 codes reaches the driver as register writes on the logic's register port. Each tap has its own mux slice, so the tap spacing is one UI by construction.
 
 ## Results
 
-All figures are from the schematic netlists (no block is drawn yet) and were made by the sign-off run of `.ci/run` on a clean clone of commit b105b31 (`signoff run signoff/lane.toml`), unless a row says otherwise. doc/results.md holds every row of that run by corner, and signoff/pending lists what is not met yet.
+All figures are from the schematic netlists (no block is drawn yet) and were made by the sign-off run of `.ci/run` on a clean clone of commit e5cb939 (`signoff run signoff/lane.toml`, 2152 s of wall time on 8 cores), unless a row says otherwise. doc/results.md holds every row of that run by corner, and signoff/pending lists what is not met yet. "Own" marks the project's own rows; the others are the specification's, some of which it sets at one corner only.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| PRBS7 through the 15 dB cable, errors in 130 bits | 0 | not finished | 0 | 0 |
-| Far-end eye height, taps pre 8, main 31, post 25 (mV) | 154.0 | not finished | 146.2 | ≥ 40 at ss |
-| Far-end eye width (UI) | 0.866 | not finished | 0.572 | ≥ 0.45 at ss |
-| Lane power, clock buffers included (mW) | 58.4 | | 64.0 | ≤ 140 at tt |
-| Launch swing into 100 ohm, taps off (mVppd) | 620.6 | 580.7 | 638.1 | ≥ 500 at ss |
-| De-emphasis at post code 31 (dB) | 12.00 | 11.98 | 12.03 | ≥ 9 |
-| Largest de-emphasis step (dB) | 0.504 | 0.495 | 0.509 | ≤ 1.2 |
-| Smallest de-emphasis step (dB) | 0.342 | 0.345 | 0.341 | ≥ 0 |
-| Return loss to 1.28 GHz after trim (dB) | −16.3 | −17.2 | −15.5 | ≤ −10 |
-| DCC range, nearer end (%) | 10.29 | 10.50 | 10.46 | ≥ 8 (own) |
-| DCC range, farther end (%) | 10.43 | 10.63 | 10.61 | ≤ 12 (own) |
-| Largest DCC step (%) | 0.201 | 0.212 | 0.203 | ≤ 0.3 (own) |
+| PRBS7 through the 15 dB cable, errors in 130 bits | 0 | 0 | 0 | 0 |
+| Far-end eye height, 0 V slicer, best phase (mV) | 171.1 | 158.9 | 173.7 | ≥ 40 at ss |
+| Far-end eye width at 0 V (UI) | 0.817 | 0.782 | 0.805 | ≥ 0.45 at ss |
+| Model's deterministic eye against the transistors (%) | 3.03 | 4.08 | 5.30 | ≤ 20 |
+| Statistical eye height at 1e-12, model estimate (mV) | 113.5 | 83.0 | 129.3 | ≥ 0 (own) |
+| Statistical eye width at 1e-12, model estimate (UI) | 0.661 | 0.563 | 0.706 | |
+| Eye width at 1e-12 over the 18 dB cable, model estimate (UI) | 0.567 | 0.414 | 0.652 | ≥ 0.3 at ss (stretch) |
+| Lane power, clock buffers included (mW) | 58.25 | 50.71 | 67.24 | ≤ 140 at tt |
+| Lane supply ripple at the decap, 1 nH bond wires (mVpp) | 5.14 | 5.02 | 6.04 | ≤ 36 (own) |
+| Launch swing into 100 ohm, taps off (mVppd) | 601.6 | 585.7 | 615.1 | ≥ 500 at ss |
+| De-emphasis at post code 31 (dB) | 12.01 | 11.98 | 12.04 | ≥ 9 |
+| Largest de-emphasis step (dB) | 0.503 | 0.496 | 0.508 | ≤ 1.2 |
+| Smallest de-emphasis step (dB) | 0.343 | 0.345 | 0.342 | ≥ 0 |
+| Return loss to 1.28 GHz after trim (dB) | −16.4 | −17.1 | −15.7 | ≤ −10 |
+| Duty error added by clkrx, worst of 45, 50 and 55% inputs (%) | 0.36 | 0.88 | 0.06 | ≤ 2 (own) |
+| DCC range, nearer end (%) | 10.28 | 10.51 | 10.42 | ≥ 8 (own) |
+| DCC range, farther end (%) | 10.37 | 10.67 | 10.55 | ≤ 12 (own) |
+| Largest DCC step (%) | 0.203 | 0.217 | 0.208 | ≤ 0.3 (own) |
+| Slowest clock tree edge, 20–80% (ps) | 43.2 | 53.0 | 35.1 | ≤ 80 (own) |
 | Divider chain at DCC end codes, 45% and 55% inputs (failed runs) | 0 | 0 | 0 | 0 (own) |
-| Shortest clock phase at the DCC end codes (ps) | 260.6 | 252.1 | 260.0 | |
-| Divider chain with 240 ps clock phases (failed runs) | 0 | 0 | 0 | 0 (own) |
 | Serializer bit order, 192 bits (errors) | 0 | 0 | 0 | 0 (own) |
-| Tap headroom at ss, all codes full: VGS margin of the off device, main tap (mV) | | 38 | | ≥ 0 (own) |
-| Mux slice time constant (ps) | 52.7 | 61.9 | 46.0 | ≤ 60 (own, missed at ss) |
-| Peak-distortion eye of the searched tap codes (mV) | 126.8 | 121.2 | 120.6 | ≥ 0 (own) |
+| Tap headroom, all codes full: least VGS margin of an off device (mV) | 127 | 76 | 175 | ≥ 0 (own) |
+| Mux slice time constant (ps) | 45.0 | 51.6 | 40.2 | ≤ 60 (own) |
+| Mux slice gate high (V) | 1.275 | 1.271 | 1.276 | 1.25 to 1.3 (own) |
+| Bias start-up from a supply ramp, reference over its operating point | 1.000 | 1.000 | 1.000 | 0.99 to 1.01 (own) |
 | Word-port cases in Icarus (failed of 14) | 0 | | | 0 (own) |
 
-The lane at ss did not finish within its 75-minute time-out: ngspice's time step collapses near 12.7 ns there (doc/notes/lane-bench-speed.md). The lane figures come from the lane bench (benches/lane.py) with the cable's ladder and without its lossless delay line. doc/plots/eye_tt.png is the far-end eye of the tt run (tools/plot_eye.py).
+At the crossings that the locked corners do not reach, the same run holds clkrx at ss and −40 °C (worst duty error 1.03%), the mux gate high there (1.279 V) and at ff, 1.71 V and 85 °C (1.266 V), and the taps' off-device margin at ff, 1.71 V and 85 °C (37 mV on main). The dcc_ends row at ss and −40 °C gets no value: dcc_delay stops at code 0 there, which signoff/pending lists with the dcc_delay range at the passives crossings (doc/notes/crossed-corners.md).
 
-The duty-cycle correction loop, the statistical model, the logic bench and the flow are not built yet, so the rows dcc_error, model_agreement, logic_* and pnr_* are pending.
+The model states its assumptions in every report: 1 ps rms random jitter, 1 mV rms noise at the receiver, and the even/odd UI difference of the corner's DCC code. Its figures are estimates. doc/plots/eye_ss.png is the far-end eye of the ss lane with the model's statistical contour over it, and doc/plots/bathtub_ss.png the model's bathtub at ss, both from this run (tools/plot_eye.py).
+
+## Codes trained at each corner
+
+The lane bench finds every code at run time, at its corner, and prints them. In the same run:
+
+| Code | tt | ss | ff | Source |
+|---|---|---|---|---|
+| TAP_PRE / TAP_MAIN / TAP_POST | 0 / 31 / 26 | 0 / 31 / 27 | 2 / 31 / 26 | the model's search of all 32,768 codes on the statistical eye at 1e-12, written through the register port |
+| TERM | 8 | 13 | 3 | the replica search to 50 ohm per side (as the rl bench searches) |
+| DCC | 58 | 60 | 55 | the code nearest 50% at ck_mux for a 50% input, a SAR search in transistors |
+
+The termination and DCC loops that will find these codes on the part are not built yet; until then the bench's searches stand in for them.
 
 ## Use
 
-Set-up and the lane at one corner:
+Set-up, the tests and the whole sign-off:
 
 ```
 bash .ci/run            # installs what the project uses, builds, tests and signs off
-make lane CORNER=tt     # 127+ PRBS7 bits from the word to the far end at one corner
 ```
 
 The tests: `make test`.
 
-`make lane CORNER=ss` prints the error count, the bits compared, the eye and the power, and signoff's lines say whether each figure came from the schematic or an extracted layout. `make codes` reruns the tap search at tt and rewrites codes/taps_tt.toml. `make eye`, `make train`, `make logic`, `make pnr`, `make layout`, `make datasheet` and `make sweep` name parts that are not built yet and fail with a message that says so.
+```
+make lane CORNER=ss     # the model trains the taps, then the transistor lane carries 130 PRBS7 bits at one corner
+make train CORNER=ss    # the model bench alone: the trained codes, the statistical eye and the 18 dB figure
+make eye CORNER=ss      # make train, then plots of the statistical eye and the bathtub in build/plots
+make datasheet RUN=...  # doc/results.md from the last whole sign-off run, naming it
+```
+
+`make lane` prints the error count, the bits compared, the eye, the model's figures and the codes, and signoff's lines say whether each figure came from the schematic or an extracted layout. `make logic`, `make pnr`, `make layout` and `make sweep` name parts that are not built yet and fail with a message that says so.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/lane.toml` runs every bench of the lane at the tt, ss and ff corners and holds each figure to the specification's limits in signoff/lane.limits.toml, which is an exact copy of the locked file. Only a last line of SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and signoff/pending lists every row that is not met and every part that is not built yet, each with its reason. CI prints that list.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `signoff run signoff/lane.toml` runs every bench of the lane at the tt, ss and ff corners, and the project's own rows at the crossings it names, and holds each figure to the specification's limits in signoff/lane.limits.toml, which is an exact copy of the locked file. Only a last line of SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and signoff/pending lists every row that is not met and every part that is not built yet, each with its reason. CI prints that list, and the CPU time of every bench (doc/cpu-budget.md).
 
-## Where the codes come from
-
-| Code | Value | Source |
-|---|---|---|
-| TAP_PRE, TAP_MAIN, TAP_POST | codes/taps_tt.toml | `make codes`: the pulses bench at tt, a search of all 32,768 codes on the peak-distortion eye of the transistor pulse responses through the 15 dB cable |
-| TERM | 8 | the rl bench at tt, whose trim search to 50 ohm per side picks code 8 |
-| DCC | 64 | the mid code. The dcc_sweep bench at tt puts ck_mux at 50.0% for a 50% input at code 57 and at 51.1% at code 64 |
-
-The lane uses these tt codes at every corner. The termination and DCC loops, which will find their codes on the part, are not built yet.
+signoff/crossed/crossed.toml holds the crossings of the passives against the transistors, which CI does not run (doc/notes/crossed-corners.md).
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file: leaf subcircuits, the levels ser16to2, driver and lane, and the generated cable netlists |
-| benches/ | ngspice decks and the command benches (lane.py, pulses.py) |
+| benches/ | ngspice decks, and lane.py, which holds the model and lane benches |
 | rtl/ | the SystemVerilog logic and its d_cosim wrapper |
-| cadcabledrive/ | the Python package: cable fit, waveform reading, measurements, PRBS, tap search |
-| tests/, tb/ | pytest and cocotb tests, with the inputs the project wrote in tests/cases/ |
-| tools/ | generators (cable, codes, datasheet, eye plot) and the CI time report |
-| signoff/ | lane.toml, the locked limits and the pending list |
+| cadcabledrive/ | the Python package: cable fit, waveform reading, measurements, PRBS, and the statistical model (model.py) |
+| tests/, tb/ | pytest and cocotb tests, with the inputs the project wrote in tests/cases/ and the deliberate test bugs in tests/faults/ |
+| tools/ | generators (cable, datasheet, eye and bathtub plots), the cable check and the CI time report |
+| signoff/ | lane.toml, the locked limits, the pending list, and crossed/ with the crossings outside CI |
 | doc/ | the datasheet, the design review, design notes and plots |
