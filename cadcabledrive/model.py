@@ -5,7 +5,7 @@ from typing import NamedTuple
 import numpy as np
 from scipy import special
 
-from cadcabledrive import measure
+from cadcabledrive import measure, waveform
 
 UI = 390.625e-12
 CODES = 32
@@ -174,17 +174,7 @@ def read_pulses(path, taken, tables):
     time in seconds and the pulses in volts, with time increasing.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ModelError(f"{path}: no such file") from None
-    except OSError as error:
-        raise ModelError(f"{path}: cannot read ({error})") from None
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
-    lines = [(number, tokens) for number, tokens in lines if tokens]
-    if not lines:
-        raise ModelError(f"{path}: empty file")
+    lines = waveform.token_lines(path, ModelError)
 
     # header
     header = lines[0][1]

@@ -30,6 +30,26 @@ def _is_header(tokens):
     return True
 
 
+def token_lines(path, error=None):
+    """Return the non-blank lines of a text file as (line number, tokens).
+
+    A missing, unreadable or empty file raises `error` (WaveformError unless given).
+    """
+    error = error or WaveformError
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise error(f"{path}: no such file") from None
+    except OSError as reason:
+        raise error(f"{path}: cannot read ({reason})") from None
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
+    lines = [(number, tokens) for number, tokens in lines if tokens]
+    if not lines:
+        raise error(f"{path}: empty file")
+    return lines
+
+
 def read_wrdata(path, names=None, single_scale=False):
     """Read an ngspice wrdata file into {name: Trace}.
 
@@ -39,17 +59,7 @@ def read_wrdata(path, names=None, single_scale=False):
     `names`, or default to v0, v1, ...
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise WaveformError(f"{path}: no such file") from None
-    except OSError as error:
-        raise WaveformError(f"{path}: cannot read ({error})") from None
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
-    lines = [(number, tokens) for number, tokens in lines if tokens]
-    if not lines:
-        raise WaveformError(f"{path}: empty file")
+    lines = token_lines(path)
 
     # header line
     header = None
