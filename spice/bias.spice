@@ -20,6 +20,7 @@ xcg pg vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * The slices take a current of VBE/R plus a PTAT term over R, so their I x R products are a bandgap
 * voltage times a count of resistor units. Every resistor here and in the slice's level reference is
 * the same 1.41 by 10 um unit, which keeps those ratios exact at every res corner.
+* 1 to 8 PNPs, so the VBE difference across one unit (xr1) is kT/q ln 8, about 54 mV at 27 C
 xq1 vss vss na sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2 vss vss eq2 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8
 xr1 nb eq2 vss sky130_fd_pr__res_high_po w=1.41 l=10
@@ -40,6 +41,7 @@ xrb5 tb b5 vss sky130_fd_pr__res_high_po w=1.41 l=10
 xrb6 b5 b6 vss sky130_fd_pr__res_high_po w=1.41 l=10
 xrb7 b6 b7 vss sky130_fd_pr__res_high_po w=1.41 l=10
 xrb8 b7 vss vss sky130_fd_pr__res_high_po w=1.41 l=10
+* core branches, half a slice leg each
 xpa na pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 xpb nb pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 
