@@ -55,15 +55,15 @@ let i_r = 1e6 * abs(i_ramp)
 set iramp = $&i_r
 echo "slice_ref_ramp_ua = $iramp"
 
-* the worse of the two ramps against the operating point
+* the worse of the two ramps against the operating point, the one farther from 1 either way
 let r_ramp = $iramp / $iop
 let r_slow = $islow / $iop
-let r_min = r_ramp
-if r_slow < r_ramp
-  let r_min = r_slow
+let r_worst = r_ramp
+if abs(r_slow - 1) > abs(r_ramp - 1)
+  let r_worst = r_slow
 end
 echo "start_ratio_ramp = $&r_ramp"
 echo "start_ratio_slow = $&r_slow"
-echo "start_ratio_min = $&r_min"
+echo "start_ratio_worst = $&r_worst"
 .endc
 .end
