@@ -48,8 +48,9 @@ xpb nb pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 * ERROR AMPLIFIER
 * The amplifier drives the pgb diode through xn5, which runs at the density of its load, so its output
 * sits at the load's gate voltage and the offset does not depend on the gain.
-* A small tail share from the fixed mirror makes xn5 outrun the diode whenever the inputs are equal,
-* which removes the operating point with both PNPs off.
+* A small tail share from the fixed mirror (xpk) biases the amplifier before the core carries current.
+* It does not remove the operating point with both PNPs off: a supply ramp without the start-up below
+* stays there (bias_startup with tests/faults/bias_no_startup.patch).
 xpk bt pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpt bt pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 xba bda ta bt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58

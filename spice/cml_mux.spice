@@ -73,7 +73,7 @@ xms sense da vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps
 xsh vss sense top top sky130_fd_pr__pfet_01v8 w={60*scale} l=0.15 ad={0.29*60*scale} as={0.29*60*scale} pd={2*60*scale+0.58} ps={2*60*scale+0.58}
 * top decoupling takes the edge currents
 xct top vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m={floor(10*scale+0.5)}
-* dominant pole, about 15 ns of settling
+* dominant pole of the level loop
 xcs sense vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=2
 
 * wire estimate, outputs to the tap gates, placed beside the tap
