@@ -2,7 +2,7 @@ CORNER ?= tt
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-RTL := rtl/prbs_gen.sv rtl/regs.sv rtl/ser32to16.sv rtl/lane_logic.sv
+RTL := rtl/prbs_gen.sv rtl/regs.sv rtl/ser32to16.sv rtl/term_loop.sv rtl/dcc_loop.sv rtl/sequencer.sv rtl/lane_logic.sv
 BUILD := build
 
 .PHONY: all build rtl cable test lane signoff eye train logic pnr layout datasheet sweep clean
@@ -50,7 +50,7 @@ eye: train
 		$(BUILD)/plots/stat_eye_$(CORNER).png $(BUILD)/plots/bathtub_$(CORNER).png
 
 logic:
-	@echo "make logic: the logic bench with both loops closed around the model is not built yet (signoff/pending lists it)"; exit 1
+	$(PYTHON) benches/logic.py
 
 pnr:
 	@echo "make pnr: the stock OpenROAD flow script of the logic is not built yet (signoff/pending lists it)"; exit 1
@@ -63,8 +63,23 @@ RUN ?= the last signoff run of signoff/lane.toml in this tree
 datasheet:
 	$(PYTHON) tools/datasheet.py build/signoff/lane doc/results.md "$(RUN)"
 
-sweep:
-	@echo "make sweep: the longer sweeps are not built yet (signoff/pending lists them)"; exit 1
+# The DCC loop closed in one 1.5 us transient at tt with the RTL in Icarus,
+# for 45 % and 55 % inputs; its decisions are replayed into the RTL as in the
+# dcc bench. About half an hour of CPU each.
+SWEEP := $(BUILD)/sweep
+sweep: $(SWEEP)/dcc_cosim.vvp
+	for duty in 0.45 0.55; do \
+		mkdir -p $(SWEEP)/dcc_$$duty && cp $(SWEEP)/dcc_cosim.vvp $(SWEEP)/dcc_$$duty/ && \
+		printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $(SWEEP)/dcc_$$duty/.spiceinit && \
+		sed 's/^.param duty_in=0.5/.param duty_in='$$duty'/; s#\.\./\.\./spice/#../../../spice/#' benches/dcc_closed.sp > $(SWEEP)/dcc_$$duty/run.sp && \
+		(cd $(SWEEP)/dcc_$$duty && ngspice -b run.sp > run.log 2>&1) && \
+		SIGNOFF_DIR=$(SWEEP)/dcc_$$duty $(PYTHON) benches/replay.py dcc && \
+		grep -E "^(final_code|loop_fail|done|duty_pct) =" $(SWEEP)/dcc_$$duty/run.log || exit 1; \
+	done
+
+$(SWEEP)/dcc_cosim.vvp: rtl/dcc_loop.sv benches/dcc_cosim.sv
+	mkdir -p $(SWEEP)
+	iverilog -g2012 -Wall -o $@ -s dcc_cosim $^
 
 clean:
 	rm -rf $(BUILD)

@@ -11,7 +11,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cadcabledrive import cable, measure, model, prbs, spice, waveform  # noqa: E402
+from cadcabledrive import cable, loops, measure, model, prbs, spice, waveform  # noqa: E402
+
+import logic  # noqa: E402
 
 UI = 1.0 / 2.56e9
 CK_PERIOD = 2 * UI
@@ -21,7 +23,8 @@ CODE_WIDTHS = {"pre": 5, "main": 5, "post": 5, "term": 4, "dcc": 7}
 REGISTERS = {"term": 0x04, "dcc": 0x05, "ctrl": 0x00}
 OVERRIDE = {"term": 0x10, "dcc": 0x80}
 CTRL_RUN_PRBS7 = 0x05
-RTL = ["rtl/prbs_gen.sv", "rtl/regs.sv", "rtl/ser32to16.sv", "rtl/lane_logic.sv", "benches/lane_words_tb.sv"]
+RTL = ["rtl/prbs_gen.sv", "rtl/regs.sv", "rtl/ser32to16.sv", "rtl/term_loop.sv", "rtl/dcc_loop.sv", "rtl/sequencer.sv",
+       "rtl/lane_logic.sv", "benches/lane_words_tb.sv"]
 LEVELS = ["spice/ser16to2.spice", "spice/driver.spice", "spice/lane.spice"]
 CABLES = {name: cable.read_subcircuit(ROOT / "spice" / f"{name}.spice") for name in ("cable15", "cable18")}
 
@@ -50,7 +53,7 @@ T_SUPPLY = 10e-9        # the on-chip supply has settled from here on
 
 class Clock(NamedTuple):
     dcc_code: int
-    duty_pct: float     # ck_mux high time over the period
+    duty_pct: float     # time with ck_mux above ckb_mux over the period
     rise_s: float       # a ck_mux rising edge, from the start of the source's period
 
 
@@ -64,6 +67,7 @@ class Training(NamedTuple):
     conditions: model.Conditions
     search: model.Search
     eye: model.StatisticalEye
+    loop_failures: int      # closed-loop cases of the RTL on the model that missed
 
 
 # DECK PIECES
@@ -156,24 +160,44 @@ def includes(header, netlist, cable_name=None):
     return "\n".join(lines)
 
 
-# TERMINATION SEARCH
+# CALIBRATION CURVES AT THE CORNER
 
-def term_deck(header, netlist, vdd):
-    return f"""* cadcabledrive termination trim search on a replica
+DCC_POINTS = list(range(0, 128, 8)) + [127]
+REXT_OHM = 500.0        # bench precision resistor, ten times the termination per side
+DETECTOR = {"r1": 1998.0, "c1": 4.30e-12, "r2": 19970.0, "c2": 0.40e-12}  # duty_detect at tt, with the comparator gates
+
+
+def replica_deck(header, netlist, vdd, codes):
+    # The replica and REXT against the term code, and the real termination
+    # beside it, each side held 0.3 V below the supply.
+    return f"""* cadcabledrive termination replica and termination against the code
 {includes(header, netlist)}
+.include {ROOT / 'spice' / 'term_replica.spice'}
 vsupply vdd 0 {vdd}
+iref 0 iref 100u
+{clock_tree(vdd, 64, running=False)}
+{driver_pins(codes, vdd)}
+vhigh high_src 0 {vdd}
+{chr(10).join(f"r{tap}{side} high_src b{tap}_{side} 300" for tap in TAPS for side in "eo")}
+{chr(10).join(f"xb{tap}_{side} b{tap}_{side} {tap}_{side} vdd 0 retime_buf" for tap in TAPS for side in "eo")}
+{DRIVER}
+rload tx_p tx_n 100
+{pins("rep", 4, 0, vdd)}
+{pins("swap", 1, 0, vdd)}
+rext vdd rext {REXT_OHM}
+xreplica {bus("rep", 4)} swap0 iref rext outp outn vdd 0 term_replica
 vrp rp 0 {vdd - 0.3}
 vrn rn 0 {vdd - 0.3}
-{pins("term", 4, 0, vdd)}
-xrep rp rn {bus("term", 4)} vdd 0 term
+xterm rp rn {bus("rep", 4)} vdd 0 term
 .control
 set num_threads=1
 let code = 0
 while code < 16
-{set_code("term", 4, "code", vdd)}
+{set_code("rep", 4, "code", vdd)}
   op
+  let difference = v(outp) - v(outn)
   let ohm = 0.3 / abs(i(vrp))
-  echo "term_ohm $&code $&ohm"
+  echo "replica $&code $&difference $&ohm"
   destroy
   let code = code + 1
 end
@@ -183,22 +207,21 @@ quit
 """
 
 
-def search_term(bench):
-    log = spice.run(bench.run_dir, "term", term_deck(bench.header, bench.netlist, bench.vdd))
-    rows = spice.echoed(log, "term_ohm", 2)
-    table = {int(code): ohm for code, ohm in rows}
-    if sorted(table) != list(range(16)):
-        raise SystemExit("lane: the termination search did not report every code")
-    code = min(table, key=lambda key: abs(table[key] - 50.0))
-    return code, table[code]
+def measure_replica(bench, codes):
+    log = spice.run(bench.run_dir, "replica", replica_deck(bench.header, bench.netlist, bench.vdd, codes))
+    rows = spice.echoed(log, "replica", 3)
+    if sorted(int(row[0]) for row in rows) != list(range(16)):
+        raise SystemExit("lane: the replica deck did not report every code")
+    replica = [[int(code), difference] for code, difference, _ in rows]
+    term = [[int(code), ohm] for code, _, ohm in rows]
+    return replica, term
 
 
-# DCC SEARCH
-
-def dcc_deck(header, netlist, vdd, codes):
-    # Duty at ck_mux rises with the code, so a successive approximation ends
-    # on the last code at or under 50 % and has also run the code above it.
-    return f"""* cadcabledrive DCC code search at the mux clock pins
+def dcc_curve_deck(header, netlist, vdd, codes):
+    # The detector compares the means of ck_mux and ckb_mux, so the curve is
+    # the duty that gives the same difference of means: 50 % + (mean_p - mean_n) / 2 vdd.
+    points = " ".join(str(point) for point in DCC_POINTS)
+    return f"""* cadcabledrive DCC curve at the mux clock pins, as the duty detector sees it
 {includes(header, netlist)}
 vsupply vdd 0 {vdd}
 iref 0 iref 100u
@@ -206,26 +229,23 @@ iref 0 iref 100u
 {driver_pins(codes, vdd)}
 {DRIVER}
 rload tx_p tx_n 100
-.save v(ck_mux)
+.save v(ck_mux) v(ckb_mux)
 .control
 set num_threads=1
-let code = 0
-let weight = 64
-while weight >= 1
-  let trial = code + weight
+foreach point {points}
+  let trial = $point
 {set_code("dcc", 7, "trial", vdd)}
-  tran 5p 6.2n 3n 10p
-  meas tran rise1 when v(ck_mux)={vdd / 2} rise=1
-  meas tran fall1 when v(ck_mux)={vdd / 2} fall=1 td=$&rise1
-  meas tran rise2 when v(ck_mux)={vdd / 2} rise=1 td=$&fall1
-  meas tran fall2 when v(ck_mux)={vdd / 2} fall=1 td=$&rise2
-  meas tran rise3 when v(ck_mux)={vdd / 2} rise=1 td=$&fall2
-  let duty = 100 * ((fall1 - rise1) + (fall2 - rise2)) / (rise3 - rise1)
-  echo "dcc_duty $&trial $&duty $&rise1 $&rise3"
-  if duty <= 50
-    let code = trial
+  tran 1p 2.6n 0 5p
+  let rise = -1
+  meas tran rise when v(ck_mux)={vdd / 2} rise=2
+  let until = rise + {CK_PERIOD}
+  meas tran mean_p avg v(ck_mux) from=$&rise to=$&until
+  meas tran mean_n avg v(ckb_mux) from=$&rise to=$&until
+  let duty = 50 + 50 * (mean_p - mean_n) / {vdd}
+  if rise < 0
+    let duty = -1
   end
-  let weight = floor(weight / 2)
+  echo "dcc_point $point $&duty"
   destroy
 end
 quit
@@ -234,42 +254,103 @@ quit
 """
 
 
-def search_dcc(bench, codes):
-    log = spice.run(bench.run_dir, "dcc", dcc_deck(bench.header, bench.netlist, bench.vdd, codes))
-    rows = spice.echoed(log, "dcc_duty", 4)
-    if len(rows) != 7:
-        raise SystemExit(f"lane: the DCC search reported {len(rows)} steps, 7 expected")
-    for code, duty, first, last in rows:
-        if not 0.9 * 2 * CK_PERIOD < last - first < 1.1 * 2 * CK_PERIOD or not 20 < duty < 80:
-            raise SystemExit(f"lane: the DCC search measured no clean clock at code {code:.0f}")
+def measure_dcc_curve(bench, codes):
+    log = spice.run(bench.run_dir, "dcc_curve", dcc_curve_deck(bench.header, bench.netlist, bench.vdd, codes))
+    rows = spice.echoed(log, "dcc_point", 2)
+    if [int(row[0]) for row in rows] != DCC_POINTS or any(not 20 < row[1] < 80 for row in rows):
+        raise SystemExit("lane: the DCC curve deck measured no clean clock at some code")
+    return [[int(code), duty] for code, duty in rows]
 
-    # The last code at or under 50 % and the one above it were both run, except at the ends.
-    below = [row for row in rows if row[1] <= 50.0]
-    above = [row for row in rows if row[1] > 50.0]
-    candidates = ([max(below, key=lambda row: row[0])] if below else []) + \
-                 ([min(above, key=lambda row: row[0])] if above else [])
-    code, duty, rise, _ = min(candidates, key=lambda row: abs(row[1] - 50.0))
-    return Clock(int(code), duty, rise % CK_PERIOD)
+
+def clock_deck(header, netlist, vdd, codes, dcc_code):
+    # The duty is that of ck_mux - ckb_mux, where the select switches steer.
+    return f"""* cadcabledrive clock at the mux pins at the loop's DCC code
+{includes(header, netlist)}
+vsupply vdd 0 {vdd}
+iref 0 iref 100u
+{clock_tree(vdd, dcc_code, retime_out="")}
+{driver_pins(codes, vdd)}
+{DRIVER}
+rload tx_p tx_n 100
+.save v(ck_mux) v(ckb_mux)
+.control
+set num_threads=1
+tran 5p 6.2n 3n 10p
+meas tran rise1 when v(ck_mux)={vdd / 2} rise=1
+let dck = v(ck_mux) - v(ckb_mux)
+meas tran cross1 when dck=0 rise=1
+meas tran fall1 when dck=0 fall=1 td=$&cross1
+meas tran cross2 when dck=0 rise=1 td=$&fall1
+meas tran fall2 when dck=0 fall=1 td=$&cross2
+meas tran cross3 when dck=0 rise=1 td=$&fall2
+let duty = 100 * ((fall1 - cross1) + (fall2 - cross2)) / (cross3 - cross1)
+echo "clock $&duty $&rise1 $&cross1 $&cross3"
+quit
+.endc
+.end
+"""
+
+
+def measure_clock(bench, codes, dcc_code):
+    log = spice.run(bench.run_dir, "clock", clock_deck(bench.header, bench.netlist, bench.vdd, codes, dcc_code))
+    rows = spice.echoed(log, "clock", 4)
+    duty, rise, first, last = rows[-1]
+    if len(rows) != 1 or not 0.9 * 2 * CK_PERIOD < last - first < 1.1 * 2 * CK_PERIOD or not 20 < duty < 80:
+        raise SystemExit(f"lane: no clean clock at DCC code {dcc_code}")
+    return Clock(dcc_code, duty, rise % CK_PERIOD)
+
+
+# LOOPS ON THE MODEL
+
+def run_loops(bench, codes):
+    """The RTL's loops in Icarus around the model, on the curves that this corner's transistors gave."""
+    replica, term = measure_replica(bench, codes)
+    points = measure_dcc_curve(bench, codes)
+    # The curve is taken through clkrx at a 50 % input, so its error is in the curve.
+    curves = {"source": f"block runs of this lane bench at the {bench.corner} corner", "vdd": bench.vdd,
+              "dcc": points, "clkrx_error_pct": 0.0, "detector": DETECTOR, "replica": replica, "term_ohm": term}
+    path = bench.run_dir / "loop_curves.json"
+    path.write_text(json.dumps(curves, indent=1))
+    results = logic.run_cases(path, logic.CLOSED_LOOP_CASES, bench.run_dir / "loops")
+    for name in logic.CLOSED_LOOP_CASES:
+        print(f"loops: {name}: {logic.summary(results[name])}")
+    nominal = results["nominal"]
+    if not nominal["passed"]:
+        raise SystemExit("lane: the loops found no codes on the model at 50 % input")
+    term_code, dcc_code = int(nominal["term_code"]), int(nominal["dcc_code"])
+    return term_code, dict(term)[term_code], dcc_code, logic.loop_failures(results)
 
 
 # TAP DAC LEVELS
 
+def swept_pins(name, width, value, vdd):
+    """Code pins that follow the level of node x<name> (the code), each through a gate's output
+    resistance, so that a DC sweep of vx<name> steps the code from the last solution."""
+    lines = [f"vx{name} x{name} 0 {value}"]
+    for bit in range(width):
+        bit_of = f"floor(v(x{name})/{2 ** bit}+0.01) - 2*floor(v(x{name})/{2 ** (bit + 1)}+0.005)"
+        lines.append(f"b{name}{bit} s{name}{bit} 0 v = {vdd}*({bit_of})")
+        lines.append(f"r{name}{bit} s{name}{bit} {name}{bit} 1k")
+    return "\n".join(lines)
+
+
 def dac_deck(header, netlist, vdd, codes):
-    # Far-end DC level against each tap's code, the others at their codes.
+    # Far-end DC level against each tap's code, the others at their codes. A
+    # DC sweep starts each code from the last solution, where an op per code
+    # began with gmin stepping every time (70 s against 12 s at tt).
     sweeps = []
     for index, tap in enumerate(TAPS):
-        sweeps += ["let code = 0", "while code < 32", set_code(tap, 5, "code", vdd)]
-        sweeps += ["  op", "  let level = v(rx_p) - v(rx_n)", f"  echo \"dac_level {index} $&code $&level\"",
-                   "  destroy", "  let code = code + 1", "end"]
-        for bit in range(5):
-            sweeps.append(f"alter v{tap}{bit} dc = {vdd if (codes[tap] >> bit) & 1 else 0.0}")
+        sweeps += [f"dc vx{tap} 0 31 1", "let levels = v(rx_p) - v(rx_n)", "let code = 0", "while code < 32",
+                   "  let level = levels[code]", f"  echo \"dac_level {index} $&code $&level\"",
+                   "  let code = code + 1", "end", "destroy"]
     sweep_text = "\n".join(sweeps)
+    pins_text = "\n".join([swept_pins(tap, 5, codes[tap], vdd) for tap in TAPS] + [pins("term", 4, codes["term"], vdd)])
     return f"""* cadcabledrive tap DAC levels at the far end
 {includes(header, netlist, "cable15")}
 vsupply vdd 0 {vdd}
 iref 0 iref 100u
 {clock_tree(vdd, 64, running=False)}
-{driver_pins(codes, vdd)}
+{pins_text}
 vhigh high_src 0 {vdd}
 {chr(10).join(f"r{tap}{side} high_src b{tap}_{side} 300" for tap in TAPS for side in "eo")}
 {chr(10).join(f"xb{tap}_{side} b{tap}_{side} {tap}_{side} vdd 0 retime_buf" for tap in TAPS for side in "eo")}
@@ -383,8 +464,8 @@ def pulse_bias(codes):
 
 
 def train(bench):
-    term_code, term_ohm = search_term(bench)
-    clock = search_dcc(bench, dict(FIRST_CODES, term=term_code))
+    term_code, term_ohm, dcc_code, loop_failures = run_loops(bench, dict(FIRST_CODES, term=8))
+    clock = measure_clock(bench, dict(FIRST_CODES, term=term_code), dcc_code)
     conditions = model.Conditions(ui=UI, jitter_rms=JITTER_RMS, noise_rms=NOISE_RMS,
                                   duty_error_pct=clock.duty_pct - 50.0)
 
@@ -398,7 +479,7 @@ def train(bench):
     search = model.search_codes(pulses, conditions)
     eye = model.statistical_eye(pulses, search.best.codes, conditions)
     return Training(term_code, term_ohm, clock, dict(zip(TAPS, search.best.codes), term=term_code), first,
-                    pulses, conditions, search, eye)
+                    pulses, conditions, search, eye, loop_failures)
 
 
 def register_writes(training, path):
@@ -420,8 +501,9 @@ def write_model_record(path, training):
 
 def report_training(training, corner):
     clock = training.clock
-    print(f"corner {corner}: termination code {training.term_code} ({training.term_ohm:.1f} ohm per side on the "
-          f"replica), DCC code {clock.dcc_code} (ck_mux duty {clock.duty_pct:.2f} % for a 50 % input)")
+    print(f"corner {corner}: the loops on the model chose termination code {training.term_code} "
+          f"({training.term_ohm:.1f} ohm per side in transistors) and DCC code {clock.dcc_code} "
+          f"(ck_mux - ckb_mux duty {clock.duty_pct:.2f} % in transistors for a 50 % input)")
     first = "/".join(str(code) for code in training.first)
     taken = "/".join(str(code) for code in training.pulses.taken)
     print(f"model: pulses of the transistor driver through the cable at the corner, first at codes "
@@ -435,6 +517,7 @@ def report_training(training, corner):
     print(f"code_term = {training.term_code}")
     print(f"code_dcc = {clock.dcc_code}")
     print(f"dcc_duty_pct = {clock.duty_pct:.3f}")
+    print(f"loop_failures = {training.loop_failures}")
     print(f"stat_eye_height_mv = {training.eye.height_mv:.2f}")
     print(f"stat_eye_width_ui = {training.eye.width_ui:.3f}")
 

@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 module lane_words #(
-    parameter int CYCLES = 64
+    parameter int CYCLES = 1024,                // ck160 cycles
+    parameter int READY_CYCLES = 400            // ck80 cycles allowed from reset to ready
 );
 
     logic rst = 1'b0;
@@ -18,6 +19,7 @@ module lane_words #(
     logic [4:0] tap_post;
     logic [3:0] term_code;
     logic [6:0] dcc_code;
+    logic [7:0] status;
 
     lane_logic logic_core (
         .rst(rst),
@@ -33,7 +35,13 @@ module lane_words #(
         .tap_main(tap_main),
         .tap_post(tap_post),
         .term_code(term_code),
-        .dcc_code(dcc_code)
+        .dcc_code(dcc_code),
+        .term_q(1'b0),
+        .term_strobe(),
+        .term_swap(),
+        .dcc_q(1'b0),
+        .dcc_strobe(),
+        .status(status)
     );
 
     // CLOCKS AS THE DIVIDER MAKES THEM
@@ -55,8 +63,10 @@ module lane_words #(
     end
 
     // REGISTER WRITES
-    // One write a word clock, each read back on the next; rdata shows the
-    // addressed register one clock after the address.
+    // The comparators are tied low, so both loops fail their end checks and
+    // hold mid codes until the writes override them. The writes wait for
+    // STATUS to read ready, and then go one a word clock, each read back on
+    // the next. rdata shows the addressed register one clock after the address.
     initial begin : writes
         string path;
         int file;
@@ -70,6 +80,11 @@ module lane_words #(
         if (file == 0)
             $fatal(1, "lane_words: cannot open %s", path);
         repeat (3) @(posedge ck80);
+        #1 addr = 8'h06;
+        for (int cycle = 0; cycle < READY_CYCLES && rdata[4] !== 1'b1; cycle++)
+            @(posedge ck80) #1;
+        if (rdata[4] !== 1'b1)
+            $fatal(1, "lane_words: STATUS reads %02h, not ready after %0d word clocks", rdata, READY_CYCLES);
         while (!$feof(file)) begin
             fields = $fscanf(file, "write %h %h\n", address, data);
             if (fields != 2)

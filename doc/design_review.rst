@@ -24,9 +24,12 @@ in this tree, or says plainly that it is pending and why.
      - Two short RC sections, the next code applied at once and the next
        strobe at least 5 time constants later (every 8 word clocks). The
        model's detector gets the circuit's time constants.
-     - Pending: the duty detector, the comparator, the DCC loop and the
-       logic bench are not built yet (signoff/pending: duty_detect,
-       strongarm, dcc_loop, logic_bench, lane:spec:dcc_error).
+     - The logic bench's detector has duty_detect's resistors and
+       capacitors, and its duty_53 case ends within one code of the ideal
+       (logic_failures). The duty_detect bench prints the settling to 1%
+       at every corner (row detect_settle, one strobe interval); at ss it
+       is past the 62.5 ns that the loop leaves after a code change, as
+       doc/notes/calibration-loops.md says.
    * - 2
      - One 20 ns RC leaves 16.7 mVpp of ripple at ss and a sign-only loop
        parks a full step away, so the duty budget reaches 1.7 to 2.0%.
@@ -35,8 +38,11 @@ in this tree, or says plainly that it is pending and why.
        every corner, a comparator 3σ offset of 15 mV or less, 1.3% in all.
      - The dcc_sweep bench sweeps all 128 codes at each corner and prints
        the range and the largest step (rows dcc_range, dcc_span,
-       dcc_step and dcc_monotonic). The ripple half is pending with
-       duty_detect.
+       dcc_step and dcc_monotonic). The duty_detect bench prints the
+       ripple at every corner (row detect_ripple), the strongarm bench the
+       offset of 30 fixed-seed samples (row strongarm_offset), and the dcc
+       bench closes the loop in transistors at every corner and in the
+       mismatch run (rows dcc_error and dcc_error_mismatch).
    * - 3
      - At ss a 55% input, 2% from clkrx and 8% from the DCC leave a
        273 ps phase, under the 312 ps that div2 took, so a stuck
@@ -45,8 +51,9 @@ in this tree, or says plainly that it is pending and why.
      - div2 and the tree work with 240 ps phases at ss, so no DCC code
        stops the divider.
      - The div2 bench runs the four-stage chain with 240 ps high and low
-       phases at every corner (row div2_failures). The stuck-comparator
-       case of the logic bench is pending with logic_bench.
+       phases at every corner (row div2_failures). The logic bench's
+       dcc_stuck_after_check case drives the DCC to code 127 with a stuck
+       comparator while the word clock counts the loop to its time-out.
    * - 4
      - At ss with all codes full the lowest output sits near 0.86 V while
        rail-level gates leave the tap pairs in triode, so the off side
@@ -67,18 +74,24 @@ in this tree, or says plainly that it is pending and why.
      - serious
      - Replica and REXT drop at least 0.5 V, the loop swaps the comparator
        inputs on alternate strobes, and the trim covers ±25% in 3.3% steps.
-     - The rl bench trims at every corner and prints the chosen code and
-       the return loss. The replica, the loop and its logic bench cases
-       are pending (term_replica, term_loop, logic_bench).
+     - The rl bench closes the termination loop in transistors at every
+       corner (term_replica, REXT and a StrongARM, the RTL's strobe order)
+       and holds the trimmed termination within 3% of 50 ohm (row
+       term_trim_error, finding 5's ff case included); term_replica
+       prints the drops (rows replica_drop and rext_drop); the logic
+       bench's offset cases cover ±15 mV.
    * - 6
      - 26 closed-loop DCC runs of up to 1.3 µs on top of the lane overrun
        the CI aim.
      - serious
      - A CPU budget for every bench, recorded by the first CI run.
      - .ci/run prints the time of every bench run after the sign-off run
-       (tools/bench_cpu.py): the CPU seconds that the lane and model
-       commands count themselves, and the wall time of every
-       single-thread deck run. doc/cpu-budget.md keeps the table.
+       (tools/bench_cpu.py): the CPU seconds that the lane, model and
+       logic commands count themselves, and the wall time of every
+       single-thread deck run. doc/cpu-budget.md keeps the table. The
+       dcc bench is a trim search within one sample (two short
+       transients a strobe, 13 strobes); the 1.5 µs closed-loop
+       transient is `make sweep`.
    * - 7
      - With 1.0 pF or less per side the return loss holds for any
        termination from 28 to 77 ohm, so the planned return-loss faults
@@ -90,9 +103,11 @@ in this tree, or says plainly that it is pending and why.
      - The MSB fault (tests/faults/post_msb_half.patch) fails
        deemphasis_monotonic and the retime fault
        (tests/faults/retime_post_current_bit.patch) fails model_agreement,
-       both as [[fault]] entries of signoff/lane.toml. The comparator and
-       layout faults are pending with the parts they test
-       (signoff/pending: fault_*).
+       both as [[fault]] entries of signoff/lane.toml, and the inverted
+       comparator polarity of the termination loop
+       (tests/faults/term_polarity.patch) fails logic_failures. The
+       layout fault is pending with the drawn block
+       (signoff/pending: fault_term_contact).
    * - 8
      - The tails draw their code current whatever the data, so full codes
        take 41 mW, not 25 mW.
@@ -258,3 +273,26 @@ runs where a fact could only be settled that way.
        lane.toml; bias_startup with the fault bias_no_startup;
        signoff/crossed/crossed.toml for the passives crossings, run
        outside CI (doc/notes/crossed-corners.md).
+   * - 23
+     - A stuck comparator reads as a trimmed termination: with the inputs
+       swapped on alternate strobes a stuck output gives a tie in every
+       pair, so the loop would report done at an arbitrary code and its
+       time-out would never fire.
+     - serious
+     - Before its SAR each loop strobes at both end codes, where the
+       comparator input is many times its offset, and sets its fail bit
+       and holds the mid code unless the two decide the expected ways.
+     - The logic bench's term_stuck0, term_stuck1, dcc_stuck0,
+       dcc_stuck1 and open_rext cases end with the fail bit set, the mid
+       code held and the data flowing (logic_failures).
+   * - 24
+     - The logic bench cannot see each corner's curves: a bench with no
+       corners runs once on committed curves.
+     - serious
+     - The logic bench keeps its corner-free cases on curves typed into
+       tests/cases/ from named block runs; the model bench measures the
+       corner's DCC and replica curves and runs the same RTL loops around
+       the model in Icarus, and the lane takes its termination and DCC
+       codes from that run.
+     - Row loop_failures at every corner (model bench); the lane prints
+       the codes that its loops found.

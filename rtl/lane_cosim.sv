@@ -44,7 +44,13 @@ module lane_cosim #(
         .tap_main(tap_main),
         .tap_post(tap_post),
         .term_code(term_code),
-        .dcc_code(dcc_code)
+        .dcc_code(dcc_code),
+        .term_q(1'b0),
+        .term_strobe(),
+        .term_swap(),
+        .dcc_q(1'b0),
+        .dcc_strobe(),
+        .status()
     );
 
     // OUTPUT ORDER

@@ -20,10 +20,12 @@ module regs #(
     output logic [7:0] rdata,
 
     input  logic [7:0] status,
+    input  logic [3:0] term_in_use,             // loop code, or the written code when overridden
+    input  logic [6:0] dcc_in_use,
 
     // FIELDS
     output logic       run,
-    output logic       start,
+    output logic       start,                   // one-cycle pulse
     output logic [2:0] pattern,
     output logic [4:0] tap_pre,
     output logic [4:0] tap_main,
@@ -49,9 +51,10 @@ module regs #(
     logic [7:0] dcc;
 
     // WRITE
+    // CTRL bit 1 is not stored. Writing it as 1 gives one start pulse.
     always_ff @(posedge ck or posedge rst)
         if (rst) begin
-            ctrl <= CTRL_RESET[4:0];
+            ctrl <= CTRL_RESET[4:0] & 5'b11101;
             tap_pre <= TAP_PRE_RESET;
             tap_main <= TAP_MAIN_RESET;
             tap_post <= TAP_POST_RESET;
@@ -60,7 +63,7 @@ module regs #(
             timeout <= TIMEOUT_RESET;
         end else if (we) begin
             case (addr)
-                ADDR_CTRL:     ctrl <= wdata[4:0];
+                ADDR_CTRL:     ctrl <= wdata[4:0] & 5'b11101;
                 ADDR_TAP_PRE:  tap_pre <= wdata[4:0];
                 ADDR_TAP_MAIN: tap_main <= wdata[4:0];
                 ADDR_TAP_POST: tap_post <= wdata[4:0];
@@ -70,6 +73,12 @@ module regs #(
                 default: ;
             endcase
         end
+
+    always_ff @(posedge ck or posedge rst)
+        if (rst)
+            start <= 1'b0;
+        else
+            start <= we && addr == ADDR_CTRL && wdata[1];
 
     // READ
     // rdata is registered, so it shows the addressed register one clock
@@ -83,15 +92,14 @@ module regs #(
                 ADDR_TAP_PRE:  rdata <= {3'b000, tap_pre};
                 ADDR_TAP_MAIN: rdata <= {3'b000, tap_main};
                 ADDR_TAP_POST: rdata <= {3'b000, tap_post};
-                ADDR_TERM:     rdata <= {3'b000, term};
-                ADDR_DCC:      rdata <= dcc;
+                ADDR_TERM:     rdata <= {3'b000, term[4], term_in_use};
+                ADDR_DCC:      rdata <= {dcc[7], dcc_in_use};
                 ADDR_STATUS:   rdata <= status;
                 ADDR_TIMEOUT:  rdata <= timeout;
                 default:       rdata <= 8'h00;
             endcase
 
     assign run = ctrl[0];
-    assign start = ctrl[1];
     assign pattern = ctrl[4:2];
     assign term_code = term[3:0];
     assign term_override = term[4];

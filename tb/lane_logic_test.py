@@ -24,17 +24,28 @@ PATTERN_PRBS7 = 1
 PATTERN_PRBS31 = 2
 CLOCK_PATTERNS = {3: 0x5555_5555, 4: 0x3333_3333, 5: 0x0F0F_0F0F}
 
-OUTPUTS = ["rdata", "w", "tap_pre", "tap_main", "tap_post", "term_code", "dcc_code"]
+OUTPUTS = ["rdata", "w", "tap_pre", "tap_main", "tap_post", "term_code", "dcc_code",
+           "term_strobe", "term_swap", "dcc_strobe", "status"]
+
+# STATUS
+TERM_DONE = 0x01
+TERM_FAIL = 0x02
+DCC_DONE = 0x04
+DCC_FAIL = 0x08
+READY = 0x10
+STATE_BIAS = 1
+STATE_READY = 5
+READY_READS = 1000      # reads of STATUS before ready must have come
 
 EXPECTED = json.loads(os.environ.get("LANE_RESET_VALUES", "{}"))
 RESET_VALUES = {
-    0x00: EXPECTED.get("CTRL_RESET", 0x00) & 0x1F,
+    0x00: EXPECTED.get("CTRL_RESET", 0x00) & 0x1D,
     0x01: EXPECTED.get("TAP_PRE_RESET", 0),
     0x02: EXPECTED.get("TAP_MAIN_RESET", 31),
     0x03: EXPECTED.get("TAP_POST_RESET", 0),
     0x04: EXPECTED.get("TERM_RESET", 8),
     0x05: EXPECTED.get("DCC_RESET", 64),
-    0x06: 0x00,
+    0x06: STATE_BIAS << 5,
     0x07: 64,
 }
 
@@ -64,8 +75,14 @@ async def run_clocks(dut, delay_ps=CK80_DELAY_PS):
         await Timer(CK160_PS - now, unit="ps")
 
 
+def tie_comparators(dut, level=0):
+    dut.term_q.value = level
+    dut.dcc_q.value = level
+
+
 async def start(dut, hold_cycles=4):
     dut.rst.value = 1
+    tie_comparators(dut)
     dut.we.value = 0
     dut.addr.value = 0
     dut.wdata.value = 0
@@ -93,6 +110,14 @@ async def read(dut, address):
     dut.addr.value = address
     await FallingEdge(dut.ck80)
     return dut.rdata.value.to_unsigned()
+
+
+async def wait_ready(dut):
+    for _ in range(READY_READS):
+        status = await read(dut, 0x06)
+        if status & READY:
+            return status
+    raise AssertionError(f"STATUS reads {status:#04x} after {READY_READS} reads, never ready")
 
 
 async def select(dut, pattern, run=1):
@@ -158,7 +183,7 @@ async def reset_leaves_no_unknown(dut):
 
     # no clock yet, reset only
     dut.rst.value = 1
-    for name in ("we", "addr", "wdata", "word", "ck80", "ck160"):
+    for name in ("we", "addr", "wdata", "word", "ck80", "ck160", "term_q", "dcc_q"):
         getattr(dut, name).value = 0
     await Timer(1, unit="ns")
     count("in reset before any clock")
@@ -190,6 +215,7 @@ async def reset_leaves_no_unknown(dut):
 @cocotb.test()
 async def reset_values_follow_parameters(dut):
     dut.rst.value = 1
+    tie_comparators(dut)
     await Timer(1, unit="ns")
     assert dut.tap_pre.value.to_unsigned() == RESET_VALUES[0x01]
     assert dut.tap_main.value.to_unsigned() == RESET_VALUES[0x02]
@@ -208,24 +234,32 @@ async def reset_values_follow_parameters(dut):
 @cocotb.test()
 async def registers_write_and_read(dut):
     await start(dut)
+    # CTRL bit 1 starts training and reads back 0
     values = {0x00: 0x16, 0x01: 0x15, 0x02: 0x0A, 0x03: 0x13, 0x04: 0x1C, 0x05: 0xA3, 0x07: 0xC8}
     for address, value in values.items():
         await write(dut, address, value)
+    values[0x00] = 0x14
     for address, value in values.items():
         got = await read(dut, address)
         assert got == value, f"register {address:#04x} reads {got:#04x}, not {value:#04x}"
 
+    # overridden codes at once, taps from tap load on
+    assert dut.term_code.value.to_unsigned() == 0x0C
+    assert dut.dcc_code.value.to_unsigned() == 0x23
+    assert dut.tap_pre.value.to_unsigned() == RESET_VALUES[0x01]
+    assert dut.tap_main.value.to_unsigned() == RESET_VALUES[0x02]
+    assert dut.tap_post.value.to_unsigned() == RESET_VALUES[0x03]
+    status = await wait_ready(dut)
+    assert status == (STATE_READY << 5) | READY, f"STATUS reads {status:#04x} with both loops overridden"
     assert dut.tap_pre.value.to_unsigned() == 0x15
     assert dut.tap_main.value.to_unsigned() == 0x0A
     assert dut.tap_post.value.to_unsigned() == 0x13
-    assert dut.term_code.value.to_unsigned() == 0x0C
-    assert dut.dcc_code.value.to_unsigned() == 0x23
 
     # unused bits, read-only status and unused addresses
     await write(dut, 0x01, 0xFF)
     assert await read(dut, 0x01) == 0x1F
     await write(dut, 0x06, 0xFF)
-    assert await read(dut, 0x06) == 0x00
+    assert await read(dut, 0x06) == status
     await write(dut, 0x08, 0x5A)
     await write(dut, 0xFF, 0x5A)
     assert await read(dut, 0x08) == 0x00
@@ -233,6 +267,64 @@ async def registers_write_and_read(dut):
     for address, value in values.items():
         if address != 0x01:
             assert await read(dut, address) == value
+
+
+# SEQUENCER
+
+async def count_strobes(dut, strobes):
+    while True:
+        await RisingEdge(dut.ck80)
+        await Timer(1, unit="ns")
+        strobes["term"] += int(dut.term_strobe.value)
+        strobes["dcc"] += int(dut.dcc_strobe.value)
+
+
+@cocotb.test()
+async def sequencer_to_ready(dut):
+    """With the comparators low both end checks fail, so the loops hold their mid codes."""
+    await start(dut)
+    strobes = {"term": 0, "dcc": 0}
+    cocotb.start_soon(count_strobes(dut, strobes))
+    term_override = bool(RESET_VALUES[0x04] & 0x10)
+    dcc_override = bool(RESET_VALUES[0x05] & 0x80)
+    assert await read(dut, 0x06) == STATE_BIAS << 5
+
+    expected = (STATE_READY << 5) | READY
+    expected |= 0 if term_override else TERM_FAIL
+    expected |= 0 if dcc_override else DCC_FAIL
+    status = await wait_ready(dut)
+    assert status == expected, f"STATUS reads {status:#04x}, not {expected:#04x}"
+    assert strobes == {"term": 0 if term_override else 2, "dcc": 0 if dcc_override else 2}, strobes
+    term = RESET_VALUES[0x04] if term_override else 8
+    dcc = RESET_VALUES[0x05] if dcc_override else 64
+    assert dut.term_code.value.to_unsigned() == term & 0x0F
+    assert dut.dcc_code.value.to_unsigned() == dcc & 0x7F
+    assert await read(dut, 0x04) == term
+    assert await read(dut, 0x05) == dcc
+
+    # taps follow writes at once when ready
+    await write(dut, 0x02, 0x11)
+    assert dut.tap_main.value.to_unsigned() == 0x11
+
+    # restart: ready clears, the data keeps flowing, and the loops run again
+    await write(dut, 0x00, RESET_VALUES[0x00] | 0x02)
+    assert await read(dut, 0x00) == RESET_VALUES[0x00]
+    status = await read(dut, 0x06)
+    assert not status & READY and not status & (TERM_FAIL | DCC_FAIL), f"STATUS reads {status:#04x} after a restart"
+    status = await wait_ready(dut)
+    assert status == expected, f"STATUS reads {status:#04x} after a restart, not {expected:#04x}"
+    assert strobes == {"term": 0 if term_override else 4, "dcc": 0 if dcc_override else 4}, strobes
+
+    # the overrides from the port: codes at once, the written code reads back
+    await write(dut, 0x04, 0x13)
+    await write(dut, 0x05, 0x85)
+    assert dut.term_code.value.to_unsigned() == 3
+    assert dut.dcc_code.value.to_unsigned() == 5
+    assert await read(dut, 0x04) == 0x13
+    assert await read(dut, 0x05) == 0x85
+    await write(dut, 0x05, 0x00)
+    assert dut.dcc_code.value.to_unsigned() == dcc & 0x7F
+    assert await read(dut, 0x05) == dcc & 0x7F
 
 
 # WORD PORT
@@ -308,7 +400,7 @@ async def clock_patterns_and_idle(dut):
 async def prbs7_from_reset(dut):
     assert RESET_VALUES[0x00] == (PATTERN_PRBS7 << 2) | 1, "needs PRBS7 and run in CTRL_RESET"
     dut.rst.value = 1
-    for name in ("we", "addr", "wdata", "word"):
+    for name in ("we", "addr", "wdata", "word", "term_q", "dcc_q"):
         getattr(dut, name).value = 0
     cocotb.start_soon(run_clocks(dut))
     for _ in range(3):

@@ -31,8 +31,9 @@ DEFAULT_CASES = [
     "word_port_random_words",
     "prbs_patterns",
     "clock_patterns_and_idle",
+    "sequencer_to_ready",
 ]
-PRESET_CASES = ["reset_leaves_no_unknown", "reset_values_follow_parameters", "prbs7_from_reset"]
+PRESET_CASES = ["reset_leaves_no_unknown", "reset_values_follow_parameters", "prbs7_from_reset", "sequencer_to_ready"]
 
 # ck80 after (positive) or before (negative) the coincident ck160 edge, in ps
 SKEWS = [150, 0, -400, 1200]

@@ -1,0 +1,121 @@
+termination replica against the termination, all 16 codes, 500 ohm on rext
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/term.spice
+.include ../spice/bias.spice
+.include ../spice/term_replica.spice
+.include ../spice/strongarm.spice
+
+.param vdd=1.8
+
+* SUPPLY AND REFERENCE
+* the bias cell's outputs run into ground, since only its input diode is used here
+vsup vdd 0 {vdd}
+iref vdd iref 100u
+xbias iref 0 0 0 0 0 0 vdd 0 bias
+
+* CODES AND SWAP
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
+vsw sw 0 0
+rc0 c0 t0 1k
+rc1 c1 t1 1k
+rc2 c2 t2 1k
+rc3 c3 t3 1k
+rsw sw swap 1k
+
+* TERMINATION
+* each side held 0.3 V below the supply, as in the rl bench
+vrp rp 0 {vdd-0.3}
+vrn rn 0 {vdd-0.3}
+xterm rp rn t0 t1 t2 t3 vdd 0 term
+
+* REPLICA
+* The replica takes its supply through vmr, which reads its current.
+vmr vdd vddr 0
+rext vdd rext 500
+xrep t0 t1 t2 t3 swap iref rext outp outn vddr 0 term_replica
+
+* COMPARATOR, HELD IN PRECHARGE
+vstb stb 0 0
+xcmp outp outn stb q vdd 0 strongarm
+
+.control
+set num_threads=1
+
+* The tables are made before the first op, so they live in the constants plot that every op can reach.
+let rterm = vector(16)
+let rrep = vector(16)
+let diff = vector(16)
+let droprep = vector(16)
+let dropext = vector(16)
+let vv = @vsup[dc]
+set vvs = $&vv
+
+* CODE SWEEP
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let x0 = $vvs * ($k - 2*floor($k/2))
+  let x1 = $vvs * (floor($k/2) - 2*floor($k/4))
+  let x2 = $vvs * (floor($k/4) - 2*floor($k/8))
+  let x3 = $vvs * floor($k/8)
+  alter vc0 dc = $&x0
+  alter vc1 dc = $&x1
+  alter vc2 dc = $&x2
+  alter vc3 dc = $&x3
+  op
+  let rterm[$k] = 0.3 / abs(i(vrp))
+  let rrep[$k] = (v(vddr) - v(outp)) / i(vmr)
+  let diff[$k] = v(outp) - v(outn)
+  let droprep[$k] = v(vddr) - v(outp)
+  let dropext[$k] = v(vdd) - v(rext)
+  let rt = rterm[$k]
+  let dv = diff[$k]
+  echo "replica $k $&dv $&rt"
+end
+
+* NEAREST CODE AND CROSSING
+* The loop's code is the first at which the replica, half leg included, reads at or below REXT.
+set nearest = -1
+set crossing = -1
+let best = 1e9
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let err = abs(rterm[$k] - 50)
+  if err < best
+    let best = err
+    set nearest = $k
+  end
+  if $crossing < 0
+    if diff[$k] >= 0
+      set crossing = $k
+    end
+  end
+end
+if $nearest < 0
+  echo "no code measured"
+  quit 1
+end
+
+* TRACKING
+* Each code's replica resistance, from its drop and its own current, with the half leg taken off as
+* 20 units of the term unit (23 times code 0's side), over ten, against the side at the same code.
+let runit = 23 * rterm[0]
+let rlegs = 1 / (1 / rrep - 1 / (20 * runit))
+let track = 100 * abs(rlegs / 10 - rterm) / rterm
+let trackmax = vecmax(track)
+
+* DROPS AT THE NEAREST CODE
+let droprep_n = droprep[$nearest]
+let dropext_n = dropext[$nearest]
+let dropmin = droprep_n
+if dropext_n < dropmin
+  let dropmin = dropext_n
+end
+
+echo "nearest_code = $nearest"
+echo "crossing_code = $crossing"
+echo "replica_drop_min_v = $&dropmin"
+echo "ext_drop_v = $&dropext_n"
+echo "track_error_pct = $&trackmax"
+.endc
+.end

@@ -1,0 +1,137 @@
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from cadcabledrive import loops
+from cadcabledrive.loops import Comparator, CurvesError, Detector
+
+CURVES = Path(__file__).resolve().parent / "cases" / "loop_curves_known.json"
+
+
+def two_sections(r1, c1, r2, c2, t):
+    """Step response across C2 of R1-C1 followed by R2-C2, from the poles of the ladder."""
+    a = r1 * c1 * r2 * c2
+    b = r1 * c1 + r2 * c2 + r1 * c2
+    root = math.sqrt(b * b - 4 * a)
+    p1 = (-b + root) / (2 * a)
+    p2 = (-b - root) / (2 * a)
+    return 1 - (p2 * math.exp(p1 * t) - p1 * math.exp(p2 * t)) / (p2 - p1)
+
+
+# DETECTOR
+
+@pytest.mark.parametrize("parts", [(3e3, 2e-12, 3e3, 2e-12), (2e3, 1e-12, 5e3, 3e-12)])
+def test_detector_step(parts):
+    detector = Detector(*parts)
+    for step in range(1, 25):
+        detector.advance(1.0, 12.5e-9)
+        t = step * 12.5e-9
+        assert detector.output == pytest.approx(two_sections(*parts, t), abs=1e-9)
+
+    # one long step agrees with many short ones
+    single = Detector(*parts)
+    single.advance(1.0, 24 * 12.5e-9)
+    assert single.output == pytest.approx(detector.output, abs=1e-12)
+
+
+def test_detector_tolerance_catches_a_factor_of_two():
+    r, c, t = 3e3, 2e-12, 12.5e-9
+    detector = Detector(r, c, r, c)
+    detector.advance(1.0, t)
+    for doubled in ((2 * r, c, r, c), (r, 2 * c, r, c), (r, c, 2 * r, c), (r, c, r, 2 * c)):
+        assert abs(two_sections(*doubled, t) - detector.output) > 1e-3
+
+
+def test_detector_settles_to_input_from_any_start():
+    detector = Detector(3e3, 2e-12, 3e3, 2e-12, volts=1.8)
+    detector.advance(0.9, 1e-6)
+    assert detector.output == pytest.approx(0.9, abs=1e-9)
+
+
+# COMPARATOR
+
+@pytest.mark.parametrize("difference, offset, q", [
+    (0.010, 0.0, 1), (-0.010, 0.0, 0),
+    (0.010, -0.015, 0), (-0.010, 0.015, 1),
+    (0.020, -0.015, 1), (-0.020, 0.015, 0),
+])
+def test_comparator_sign_and_offset(difference, offset, q):
+    assert Comparator(offset=offset).decide(difference) == q
+
+
+def test_comparator_stuck_modes():
+    assert [Comparator(mode="stuck0").decide(1.0) for _ in range(3)] == [0, 0, 0]
+    assert Comparator(mode="stuck1").decide(-1.0) == 1
+    late = Comparator(mode="stuck1", after=2)
+    assert [late.decide(-1.0) for _ in range(4)] == [0, 0, 1, 1]
+    with pytest.raises(ValueError):
+        Comparator(mode="stuck")
+
+
+def test_comparator_noise_is_seeded():
+    first = Comparator(noise=1e-3, seed=7)
+    second = Comparator(noise=1e-3, seed=7)
+    decisions = [first.decide(0.0) for _ in range(64)]
+    assert decisions == [second.decide(0.0) for _ in range(64)]
+    assert 0 < sum(decisions) < 64
+
+
+# DUTY CURVE
+
+def test_duty_curve_at_and_between_points():
+    curves = loops.load_curves(CURVES)
+    assert curves.dcc_curve(0) == pytest.approx(39.7)
+    assert curves.dcc_curve(64) == pytest.approx(50.2)
+    assert curves.dcc_curve(127) == pytest.approx(60.6)
+    assert curves.dcc_curve(32) == pytest.approx((39.7 + 50.2) / 2)
+    assert curves.dcc_curve(100) == pytest.approx(50.2 + (60.6 - 50.2) * 36 / 63)
+    assert curves.duty(64, 45.0) == pytest.approx(45.0 + 0.3 + 0.2)
+
+
+def test_termination_difference_and_swap():
+    curves = loops.load_curves(CURVES)
+    assert curves.term_difference(0, 0) < 0 < curves.term_difference(15, 0)
+    assert curves.term_difference(5, 1) == -curves.term_difference(5, 0)
+    assert all(curves.term_difference(code, 0, open_rext=True) == pytest.approx(1.2) for code in range(16))
+
+
+# CURVES FILE
+
+def write(tmp_path, change):
+    data = json.loads(CURVES.read_text())
+    change(data)
+    path = tmp_path / "curves.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_curves_file_missing(tmp_path):
+    with pytest.raises(CurvesError, match="cannot read"):
+        loops.load_curves(tmp_path / "none.json")
+
+
+def test_curves_file_not_json(tmp_path):
+    path = tmp_path / "curves.json"
+    path.write_text('{"vdd": 1.8,')
+    with pytest.raises(CurvesError, match="not JSON"):
+        loops.load_curves(path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("detector"), "missing detector"),
+    (lambda data: data.pop("source"), "missing source"),
+    (lambda data: data.update(vdd="1.8"), "vdd"),
+    (lambda data: data["detector"].pop("c2"), "no c2"),
+    (lambda data: data["detector"].update(r1=-3000), "above zero"),
+    (lambda data: data.update(dcc=[[0, 39.7], [64, 50.2]]), "code 127"),
+    (lambda data: data.update(dcc=[[0, 39.7], [127, 60.6], [64, 50.2]]), "increase"),
+    (lambda data: data["replica"].pop(3), "missing \\[3\\]"),
+    (lambda data: data["term_ohm"][2].append(1), "not \\[code, value\\]"),
+    (lambda data: data.update(clkrx_error_pct=None), "clkrx_error_pct"),
+    (lambda data: data.update(source=" "), "source"),
+])
+def test_curves_file_garbled(tmp_path, change, message):
+    with pytest.raises(CurvesError, match=message):
+        loops.load_curves(write(tmp_path, change))

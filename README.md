@@ -75,10 +75,12 @@ The tests: `make test`.
 make lane CORNER=ss     # the model trains the taps, then the transistor lane carries 130 PRBS7 bits at one corner
 make train CORNER=ss    # the model bench alone: the trained codes, the statistical eye and the 18 dB figure
 make eye CORNER=ss      # make train, then plots of the statistical eye and the bathtub in build/plots
+make logic              # the logic bench: both loops closed around the model in Icarus, 16 cases
+make sweep              # the DCC loop closed in one 1.5 us transient at tt, RTL through d_cosim, 45% and 55% inputs
 make datasheet RUN=...  # doc/results.md from the last whole sign-off run, naming it
 ```
 
-`make lane` prints the error count, the bits compared, the eye, the model's figures and the codes, and signoff's lines say whether each figure came from the schematic or an extracted layout. `make logic`, `make pnr`, `make layout` and `make sweep` name parts that are not built yet and fail with a message that says so.
+`make lane` prints the error count, the bits compared, the eye, the model's figures and the codes, and signoff's lines say whether each figure came from the schematic or an extracted layout. `make logic` prints failures, reset_unknowns and one line a case, on the curves typed into tests/cases/logic_curves_tt.json from named block runs. `make pnr` and `make layout` name parts that are not built yet and fail with a message that says so.
 
 ## Sign-off
 
@@ -91,10 +93,10 @@ signoff/crossed/crossed.toml holds the crossings of the passives against the tra
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file: leaf subcircuits, the levels ser16to2, driver and lane, and the generated cable netlists |
-| benches/ | ngspice decks, and lane.py, which holds the model and lane benches |
+| benches/ | ngspice decks, lane.py, which holds the model and lane benches, logic.py (the logic bench) and replay.py, which replays a transistor loop's decisions into its RTL |
 | rtl/ | the SystemVerilog logic and its d_cosim wrapper |
-| cadcabledrive/ | the Python package: cable fit, waveform reading, measurements, PRBS, and the statistical model (model.py) |
+| cadcabledrive/ | the Python package: cable fit, waveform reading, measurements, PRBS, the statistical model (model.py), the loops' analog model (loops.py) and the replay of recorded decisions (replay.py) |
 | tests/, tb/ | pytest and cocotb tests, with the inputs the project wrote in tests/cases/ and the deliberate test bugs in tests/faults/ |
-| tools/ | generators (cable, datasheet, eye and bathtub plots), the cable check and the CI time report |
+| tools/ | generators (cable, datasheet, eye, bathtub and training plots), the cable check and the CI time report |
 | signoff/ | lane.toml, the locked limits, the pending list, and crossed/ with the crossings outside CI |
 | doc/ | the datasheet, the design review, design notes and plots |
