@@ -120,14 +120,19 @@ while ts >= 0
     let bit = 0
     while bit < 7
       meas tran level find v(code$&bit) at=$&ts
-      let code_now = code_now + weight*(level > vmid)
+      if level > vmid
+        let code_now = code_now + weight
+      end
       let weight = 2*weight
       let bit = bit + 1
     end
     let tq = ts + 10n
     meas tran qlevel find v(q) at=$&tq
     let index = k - 1
-    let qbit = qlevel > vmid
+    let qbit = 0
+    if qlevel > vmid
+      let qbit = 1
+    end
     echo "decision $&index code $&code_now q $&qbit"
     let k = k + 1
   end
@@ -139,7 +144,9 @@ let weight = 1
 let bit = 0
 while bit < 7
   meas tran level find v(code$&bit) at=1499n
-  let code_now = code_now + weight*(level > vmid)
+  if level > vmid
+    let code_now = code_now + weight
+  end
   let weight = 2*weight
   let bit = bit + 1
 end
@@ -150,8 +157,14 @@ meas tran cross1 when dck=0 rise=1 td=1490n
 meas tran fall1 when dck=0 fall=1 td=$&cross1
 meas tran cross2 when dck=0 rise=1 td=$&fall1
 let duty_pct = 100*(fall1 - cross1)/(cross2 - cross1)
-let done_bit = done_level > vmid
-let fail_bit = fail_level > vmid
+let done_bit = 0
+if done_level > vmid
+  let done_bit = 1
+end
+let fail_bit = 0
+if fail_level > vmid
+  let fail_bit = 1
+end
 echo "final_code = $&code_now"
 echo "loop_fail = $&fail_bit"
 echo "done = $&done_bit"

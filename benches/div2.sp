@@ -114,7 +114,7 @@ let b_low = 0.5
 let b_high = 0.8
 let settled = 0
 let tries = 0
-while tries < 16
+while tries < 24
   alterparam duty_a = $&duty_a
   alterparam duty_b = $&duty_b
   alterparam release_a = $&release_a
@@ -167,6 +167,17 @@ while tries < 16
     if abs(error_a) < 0.75e-12 and abs(error_b) < 0.75e-12
       let settled = 1
       break
+    end
+    * A run inside the tolerance keeps a bracket of 1% about its duty, so
+    * time-step noise that takes it out while the other run searches does
+    * not send it back over the whole bracket.
+    if abs(error_a) < 0.75e-12
+      let a_low = duty_a - 0.01
+      let a_high = duty_a + 0.01
+    end
+    if abs(error_b) < 0.75e-12
+      let b_low = duty_b - 0.01
+      let b_high = duty_b + 0.01
     end
     if abs(error_a) >= 0.75e-12
       if error_a < 0

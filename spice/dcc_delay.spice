@@ -1,27 +1,50 @@
 .subckt dcc_delay ck ckb code0 code1 code2 code3 code4 code5 code6 out outb vdd vss
 
-* CONSTANT-GM BIAS
-* The starved delay is C*V/I, so the starving current comes from a beta
-* multiplier (I ~ 1/(k'R^2)), which holds the delay range near constant
-* over process and temperature where a resistor or Vgs bias would not.
-* square-law devices, ratio 4
-Xbn1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbn2 pbias nbias nsrc vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* sets about 18 uA
-Xbr nsrc vss vss sky130_fd_pr__res_high_po w=1.41 l=20
-Xbp1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=38 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xbp2 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=38 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* STARVING BIAS
+* At a fixed current the duty range grows by 37% from ff at 85 C to ss at
+* -40 C, about as the Vgs of an nfet does. The current is therefore the Vgs
+* of Xcn1 over an n-diffusion resistor, whose rise with temperature supplies
+* the rest of the trend. n-diffusion moves 10% with the res corner, where
+* res_high_po moves 14 to 15%.
+* lvt mirror at low density, so Xcn2 keeps its drain above s at 1.71 V and -40 C
+Xcp1 x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xcp2 y x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* about 10 uA per square, where its Vgs follows the delay best over the corners
+Xcn1 y s vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* follower that holds s at the Vgs of Xcn1
+Xcn2 x y s vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 40 kohm, about 19 uA at tt
+Xcr s vss vss sky130_fd_pr__res_generic_nd w=1 l=332
+* dominant pole of the loop through Xcn1 and Xcn2
+Xcc y vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * START-UP
-* weak pull-up, off once nbias is up
+* weak pull-up, off once s is up
 Xsu1 start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xsu2 start nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsu3 pbias start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsu2 start s vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsu3 x start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* DAC MASTER
+* The copy sits outside the loop, so the 3 pF of DAC gates on pbias adds
+* no pole inside it.
+* copy of the core current
+Xcp3 n3 x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 1:1 nfet mirror into the master
+Xcn3 n3 n3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcn4 pbias n3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* same unit device as the DAC legs
+Xbp1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=38 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire estimate
-Cwpbias pbias vss 5f
+Cwx x vss 5f
 * wire estimate
-Cwnbias nbias vss 5f
+Cwy y vss 5f
+* wire estimate
+Cws s vss 5f
+* wire estimate
+Cwn3 n3 vss 3f
+* wire estimate
+Cwpbias pbias vss 5f
 
 * CODE INVERSION
 * minimum inverters, the code is static
@@ -108,13 +131,15 @@ Xb2n reset b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 
 * EDGE MERGE
 * NOR latch: set starts the high phase, reset ends it
+* Set and reset pull down through 2 um (Xl1n, Xl3n), so the short set pulse
+* of code 0 with a 41% input still flips the latch at ss.
 Xl1p q1 reset vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xl2p q qb q1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xl1n q reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xl1n q reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xl2n q qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xl3p qb1 set vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xl4p qb q qb1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xl3n qb set vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xl3n qb set vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xl4n qb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT DRIVERS

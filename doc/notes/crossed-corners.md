@@ -83,11 +83,11 @@ The shortest ck_mux phase in dcc_ends was 292.8, 286.2 and 221.2 ps at ff_hot_lo
 
 ## Rows in lane.toml
 
-The crossings of supply and temperature can be written as conditions on a locked corner: `--corner ss --at temp=-40` builds the ss_cold deck and `--corner ff --at temp=85 --at vdd=1.71` the ff_hot_low deck, and they give the same figures as the crossed runs. The own rows clkrx_duty_error_cold, mux_gate_high_max_cold and dcc_ends_failures_cold (ss, −40 °C) and mux_gate_high_min_hot_low and drv_main_vgs_hot_low, drv_post_vgs_hot_low and drv_pre_vgs_hot_low (ff, 1.71 V, 85 °C) hold them in CI. dcc_ends_failures_cold fails and is in signoff/pending. The two passives crossings cannot be written on a locked corner, so they stay in crossed.toml, and the dcc_delay misses there are listed in signoff/pending under dcc_delay_bias_passives.
+The crossings of supply and temperature can be written as conditions on a locked corner: `--corner ss --at temp=-40` builds the ss_cold deck and `--corner ff --at temp=85 --at vdd=1.71` the ff_hot_low deck, and they give the same figures as the crossed runs. The own rows clkrx_duty_error_cold, mux_gate_high_max_cold and dcc_ends_failures_cold (ss, −40 °C) and mux_gate_high_min_hot_low and drv_main_vgs_hot_low, drv_post_vgs_hot_low and drv_pre_vgs_hot_low (ff, 1.71 V, 85 °C) hold them in CI. The two passives crossings cannot be written on a locked corner, so they stay in crossed.toml.
 
 ## Failures
 
-clkrx and the mux slices were mended. dcc_delay was not: its fix is a new bias, which goes with the DCC loop that is built next, and its misses are listed in signoff/pending.
+clkrx and the mux slices were mended in that round, and dcc_delay in the next one with a new starving bias, the Vgs of an lvt nfet over an n-diffusion resistor (doc/notes/dcc-delay-design.md). With it dcc_sweep gives corrections at the nearer and the farther end code of 11.60 and 11.77% at ss_cold, 9.20 and 9.29% at ff_hot_low, 8.75 and 8.93% at ss_passives_low and 11.08 and 11.22% at ff_passives_high (`signoff sim signoff/crossed/crossed.toml dcc_sweep --corner N`), and dcc_ends_failures_cold is met (`signoff sim signoff/lane.toml dcc_ends --corner ss`, which runs the −40 °C deck too).
 
 ### clkrx stops at ss_cold
 
