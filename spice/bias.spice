@@ -22,7 +22,7 @@ xcg pg vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * the same 1.41 by 10 um unit, which keeps those ratios exact at every res corner.
 * 1 to 8 PNPs, so the VBE difference across one unit (xr1) is kT/q ln 8, about 54 mV at 27 C
 xq1 vss vss na sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2 vss vss eq2 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8
+xq2 vss vss eq2 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8 mult=8
 xr1 nb eq2 vss sky130_fd_pr__res_high_po w=1.41 l=10
 * 8 units a side, with the amplifier tap halfway, which keeps its pfet inputs below 0.45 V
 xra1 na a1 vss sky130_fd_pr__res_high_po w=1.41 l=10
@@ -42,8 +42,8 @@ xrb6 b5 b6 vss sky130_fd_pr__res_high_po w=1.41 l=10
 xrb7 b6 b7 vss sky130_fd_pr__res_high_po w=1.41 l=10
 xrb8 b7 vss vss sky130_fd_pr__res_high_po w=1.41 l=10
 * core branches, half a slice leg each
-xpa na pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xpb nb pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xpa na pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+xpb nb pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 
 * ERROR AMPLIFIER
 * The amplifier drives the pgb diode through xn5, which runs at the density of its load, so its output
@@ -52,15 +52,15 @@ xpb nb pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 * It does not remove the operating point with both PNPs off: a supply ramp without the start-up below
 * stays there (bias_startup with tests/faults/bias_no_startup.patch).
 xpk bt pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpt bt pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xpt bt pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 xba bda ta bt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xbb bo tb bt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xna bda bda vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnb bo bda vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xn5 pgb bo vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
-xpd pgb pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xn5 pgb bo vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
+xpd pgb pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 * dominant pole
-xcc bo vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10
+xcc bo vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
 xcb pgb vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * START-UP
@@ -71,8 +71,8 @@ xsu bo sv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 
 * SLICE LEGS
 * twice a core branch, 117 uA at tt, and 0.300 V times a resistor unit at every corner
-xp4 ib_mpre pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
-xp5 ib_mmain pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
-xp6 ib_mpost pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+xp4 ib_mpre pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
+xp5 ib_mmain pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
+xp6 ib_mpost pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
 
 .ends bias

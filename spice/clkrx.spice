@@ -2,8 +2,8 @@
 
 * TERMINATION
 * five legs of about 250 ohm make 50 ohm per side at tt
-Xtp ckin_p vcm vss sky130_fd_pr__res_high_po w=2.85 l=0.94 m=5
-Xtn ckin_n vcm vss sky130_fd_pr__res_high_po w=2.85 l=0.94 m=5
+Xtp ckin_p vcm vss sky130_fd_pr__res_high_po w=2.85 l=0.94 m=5 mult=5
+Xtn ckin_n vcm vss sky130_fd_pr__res_high_po w=2.85 l=0.94 m=5 mult=5
 
 * SELF BIAS
 * A shorted copy of the input inverter sets the termination mid-point

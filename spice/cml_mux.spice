@@ -14,7 +14,7 @@ xio_n ob o vss vss sky130_fd_pr__nfet_01v8 w={3*scale} l=0.15 ad={0.29*3*scale} 
 * had given 0.36 V with res low, too little to hold the off tap device below its threshold.
 * 117 uA at tt, 39 x scale to the tail
 xmd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmt tail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 m={floor(39*scale+0.5)}
+xmt tail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 m={floor(39*scale+0.5)} mult={floor(39*scale+0.5)}
 
 * SELECT SWITCHES
 * The CMOS clock and data levels drive every switch into triode, so the steering is complete and only the tail needs saturation headroom.
@@ -30,8 +30,8 @@ xdob outp ob so vss sky130_fd_pr__nfet_01v8_lvt w={36*scale} l=0.15 nf={max(1,fl
 
 * LOADS
 * 122 ohm / scale for 0.52 V of swing at tt and a 60 ps time constant into the tap gates
-xrlp outp top vss sky130_fd_pr__res_high_po w=1.41 l=2.5 m={floor(7*scale+0.5)}
-xrln outn top vss sky130_fd_pr__res_high_po w=1.41 l=2.5 m={floor(7*scale+0.5)}
+xrlp outp top vss sky130_fd_pr__res_high_po w=1.41 l=2.5 m={floor(7*scale+0.5)} mult={floor(7*scale+0.5)}
+xrln outn top vss sky130_fd_pr__res_high_po w=1.41 l=2.5 m={floor(7*scale+0.5)} mult={floor(7*scale+0.5)}
 
 * LOAD SUPPLY
 * The gate high is top itself, held near 1.27 V by a shunt regulator. The feed comes from the same
@@ -39,7 +39,7 @@ xrln outn top vss sky130_fd_pr__res_high_po w=1.41 l=2.5 m={floor(7*scale+0.5)}
 xrn pref ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xpd pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * l=0.5, so a unit still gives 0.9 of the reference with 0.42 V across it at 1.71 V
-xps top pref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m={floor(1.2*floor(39*scale+0.5)+2.5)}
+xps top pref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m={floor(1.2*floor(39*scale+0.5)+2.5)} mult={floor(1.2*floor(39*scale+0.5)+2.5)}
 
 * LEVEL REFERENCE
 * x sits 3 resistor units below top, and the amplifier holds x at a third of top, so top is 1.5 x a
@@ -72,9 +72,9 @@ xms sense da vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps
 * own n-well on top, so the shunt sees no body effect
 xsh vss sense top top sky130_fd_pr__pfet_01v8 w={60*scale} l=0.15 ad={0.29*60*scale} as={0.29*60*scale} pd={2*60*scale+0.58} ps={2*60*scale+0.58}
 * top decoupling takes the edge currents
-xct top vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m={floor(10*scale+0.5)}
+xct top vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m={floor(10*scale+0.5)} mult={floor(10*scale+0.5)}
 * dominant pole of the level loop
-xcs sense vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=2
+xcs sense vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=2 mult=2
 
 * wire estimate, outputs to the tap gates, placed beside the tap
 Cwp outp vss {20e-15*scale}

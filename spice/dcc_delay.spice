@@ -33,7 +33,7 @@ Xcp3 n3 x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps
 Xcn3 n3 n3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xcn4 pbias n3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * same unit device as the DAC legs
-Xbp1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=38 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xbp1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=38 mult=38 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire estimate
 Cwx x vss 5f
@@ -68,36 +68,36 @@ Xci6n code6b code6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 * The base legs give 127 units each, so either current spans 1x to 2x
 * and the duty shift, which goes as 1/Ib - 1/Ia, stays near linear.
 * base legs, dummy switch for equal Vds
-Xba0 dba pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=127 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xba0 dba pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=127 mult=127 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xba1 starve_a vss dba vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbb0 dbb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=127 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xbb0 dbb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=127 mult=127 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xbb1 starve_b vss dbb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * bit 0
-Xl0 d0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xl0 d0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xl0a starve_a code0b d0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xl0b starve_b code0 d0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * bit 1
-Xl1 d1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xl1 d1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xl1a starve_a code1b d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xl1b starve_b code1 d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * bit 2
-Xl2 d2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xl2 d2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xl2a starve_a code2b d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xl2b starve_b code2 d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * bit 3
-Xl3 d3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xl3 d3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=8 mult=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xl3a starve_a code3b d3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xl3b starve_b code3 d3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * bit 4
-Xl4 d4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xl4 d4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xl4a starve_a code4b d4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xl4b starve_b code4 d4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bit 5
-Xl5 d5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xl5 d5 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=32 mult=32 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xl5a starve_a code5b d5 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xl5b starve_b code5 d5 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bit 6
-Xl6 d6 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xl6 d6 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=64 mult=64 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xl6a starve_a code6b d6 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xl6b starve_b code6 d6 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

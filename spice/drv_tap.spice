@@ -38,11 +38,11 @@ xg4n g4 c4b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 
 * TAIL DAC
 * unit leg 4.16 x the reference, trimmed for the mirror losses at tt, 387 uA x scale, 31 units at full code
-xl0 tail g0 vss vss sky130_fd_pr__nfet_01v8 w={33.3*scale} l=0.5 ad={9.66*scale} as={9.66*scale} pd={2*(33.3*scale+0.29)} ps={2*(33.3*scale+0.29)} m=1
-xl1 tail g1 vss vss sky130_fd_pr__nfet_01v8 w={33.3*scale} l=0.5 ad={9.66*scale} as={9.66*scale} pd={2*(33.3*scale+0.29)} ps={2*(33.3*scale+0.29)} m=2
-xl2 tail g2 vss vss sky130_fd_pr__nfet_01v8 w={33.3*scale} l=0.5 ad={9.66*scale} as={9.66*scale} pd={2*(33.3*scale+0.29)} ps={2*(33.3*scale+0.29)} m=4
-xl3 tail g3 vss vss sky130_fd_pr__nfet_01v8 w={33.3*scale} l=0.5 ad={9.66*scale} as={9.66*scale} pd={2*(33.3*scale+0.29)} ps={2*(33.3*scale+0.29)} m=8
-xl4 tail g4 vss vss sky130_fd_pr__nfet_01v8 w={33.3*scale} l=0.5 ad={9.66*scale} as={9.66*scale} pd={2*(33.3*scale+0.29)} ps={2*(33.3*scale+0.29)} m=16
+xl0 tail g0 vss vss sky130_fd_pr__nfet_01v8 w={33.3*scale} l=0.5 ad={9.66*scale} as={9.66*scale} pd={2*(33.3*scale+0.29)} ps={2*(33.3*scale+0.29)} m=1 mult=1
+xl1 tail g1 vss vss sky130_fd_pr__nfet_01v8 w={33.3*scale} l=0.5 ad={9.66*scale} as={9.66*scale} pd={2*(33.3*scale+0.29)} ps={2*(33.3*scale+0.29)} m=2 mult=2
+xl2 tail g2 vss vss sky130_fd_pr__nfet_01v8 w={33.3*scale} l=0.5 ad={9.66*scale} as={9.66*scale} pd={2*(33.3*scale+0.29)} ps={2*(33.3*scale+0.29)} m=4 mult=4
+xl3 tail g3 vss vss sky130_fd_pr__nfet_01v8 w={33.3*scale} l=0.5 ad={9.66*scale} as={9.66*scale} pd={2*(33.3*scale+0.29)} ps={2*(33.3*scale+0.29)} m=8 mult=8
+xl4 tail g4 vss vss sky130_fd_pr__nfet_01v8 w={33.3*scale} l=0.5 ad={9.66*scale} as={9.66*scale} pd={2*(33.3*scale+0.29)} ps={2*(33.3*scale+0.29)} m=16 mult=16
 
 * wire estimate, tail bus across the DAC
 Cwt tail vss 30f

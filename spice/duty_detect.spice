@@ -10,7 +10,7 @@
 * 2 kohm, a light load on the mux clock pin next to its switch gates
 xr1p ck mid_p vss sky130_fd_pr__res_high_po w=1.41 l=7.47
 * 4.3 pF, 8.6 ns with r1
-xc1p mid_p vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 m=4
+xc1p mid_p vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 m=4 mult=4
 * 20 kohm
 xr2p mid_p avg_p vss sky130_fd_pr__res_high_po w=1.41 l=85.5
 * 0.39 pF, and with the comparator's gates about 8.2 ns with r2
@@ -18,7 +18,7 @@ xc2p avg_p vss sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 
 * CKB SIDE
 xr1n ckb mid_n vss sky130_fd_pr__res_high_po w=1.41 l=7.47
-xc1n mid_n vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 m=4
+xc1n mid_n vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 m=4 mult=4
 xr2n mid_n avg_n vss sky130_fd_pr__res_high_po w=1.41 l=85.5
 xc2n avg_n vss sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 

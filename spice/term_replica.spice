@@ -15,85 +15,85 @@ xi3n code3b code3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * Every leg is ten of term's units in series and its switch a tenth of term's 70 um,
 * so the replica is ten times one side with the same switch share.
 * 23 fixed legs
-xf1 vdd f1 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23
-xf2 f1 f2 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23
-xf3 f2 f3 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23
-xf4 f3 f4 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23
-xf5 f4 f5 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23
-xf6 f5 f6 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23
-xf7 f6 f7 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23
-xf8 f7 f8 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23
-xf9 f8 f9 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23
-xf10 f9 vrep vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23
+xf1 vdd f1 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23 mult=23
+xf2 f1 f2 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23 mult=23
+xf3 f2 f3 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23 mult=23
+xf4 f3 f4 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23 mult=23
+xf5 f4 f5 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23 mult=23
+xf6 f5 f6 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23 mult=23
+xf7 f6 f7 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23 mult=23
+xf8 f7 f8 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23 mult=23
+xf9 f8 f9 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23 mult=23
+xf10 f9 vrep vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23 mult=23
 * half leg, always on, so the first code at or below REXT is the one nearest it
-xh1 vdd h1 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xh2 h1 h2 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xh3 h2 h3 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xh4 h3 h4 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xh5 h4 h5 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xh6 h5 h6 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xh7 h6 h7 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xh8 h7 h8 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xh9 h8 h9 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xh10 h9 h10 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xh11 h10 h11 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xh12 h11 h12 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xh13 h12 h13 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xh14 h13 h14 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xh15 h14 h15 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xh16 h15 h16 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xh17 h16 h17 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xh18 h17 h18 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xh19 h18 h19 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xh20 h19 vrep vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
+xh1 vdd h1 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xh2 h1 h2 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xh3 h2 h3 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xh4 h3 h4 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xh5 h4 h5 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xh6 h5 h6 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xh7 h6 h7 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xh8 h7 h8 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xh9 h8 h9 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xh10 h9 h10 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xh11 h10 h11 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xh12 h11 h12 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xh13 h12 h13 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xh14 h13 h14 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xh15 h14 h15 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xh16 h15 h16 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xh17 h16 h17 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xh18 h17 h18 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xh19 h18 h19 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xh20 h19 vrep vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
 * code0, 1 leg
-xg0_1 vrep g0_1 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xg0_2 g0_1 g0_2 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xg0_3 g0_2 g0_3 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xg0_4 g0_3 g0_4 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xg0_5 g0_4 g0_5 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xg0_6 g0_5 g0_6 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xg0_7 g0_6 g0_7 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xg0_8 g0_7 g0_8 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xg0_9 g0_8 g0_9 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xg0_10 g0_9 s0 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1
-xs0 s0 code0b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=1
+xg0_1 vrep g0_1 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xg0_2 g0_1 g0_2 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xg0_3 g0_2 g0_3 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xg0_4 g0_3 g0_4 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xg0_5 g0_4 g0_5 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xg0_6 g0_5 g0_6 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xg0_7 g0_6 g0_7 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xg0_8 g0_7 g0_8 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xg0_9 g0_8 g0_9 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xg0_10 g0_9 s0 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xs0 s0 code0b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=1 mult=1
 * code1, 2 legs
-xg1_1 vrep g1_1 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=2
-xg1_2 g1_1 g1_2 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=2
-xg1_3 g1_2 g1_3 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=2
-xg1_4 g1_3 g1_4 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=2
-xg1_5 g1_4 g1_5 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=2
-xg1_6 g1_5 g1_6 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=2
-xg1_7 g1_6 g1_7 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=2
-xg1_8 g1_7 g1_8 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=2
-xg1_9 g1_8 g1_9 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=2
-xg1_10 g1_9 s1 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=2
-xs1 s1 code1b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=2
+xg1_1 vrep g1_1 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=2 mult=2
+xg1_2 g1_1 g1_2 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=2 mult=2
+xg1_3 g1_2 g1_3 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=2 mult=2
+xg1_4 g1_3 g1_4 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=2 mult=2
+xg1_5 g1_4 g1_5 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=2 mult=2
+xg1_6 g1_5 g1_6 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=2 mult=2
+xg1_7 g1_6 g1_7 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=2 mult=2
+xg1_8 g1_7 g1_8 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=2 mult=2
+xg1_9 g1_8 g1_9 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=2 mult=2
+xg1_10 g1_9 s1 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=2 mult=2
+xs1 s1 code1b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=2 mult=2
 * code2, 4 legs
-xg2_1 vrep g2_1 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=4
-xg2_2 g2_1 g2_2 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=4
-xg2_3 g2_2 g2_3 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=4
-xg2_4 g2_3 g2_4 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=4
-xg2_5 g2_4 g2_5 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=4
-xg2_6 g2_5 g2_6 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=4
-xg2_7 g2_6 g2_7 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=4
-xg2_8 g2_7 g2_8 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=4
-xg2_9 g2_8 g2_9 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=4
-xg2_10 g2_9 s2 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=4
-xs2 s2 code2b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=4
+xg2_1 vrep g2_1 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=4 mult=4
+xg2_2 g2_1 g2_2 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=4 mult=4
+xg2_3 g2_2 g2_3 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=4 mult=4
+xg2_4 g2_3 g2_4 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=4 mult=4
+xg2_5 g2_4 g2_5 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=4 mult=4
+xg2_6 g2_5 g2_6 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=4 mult=4
+xg2_7 g2_6 g2_7 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=4 mult=4
+xg2_8 g2_7 g2_8 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=4 mult=4
+xg2_9 g2_8 g2_9 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=4 mult=4
+xg2_10 g2_9 s2 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=4 mult=4
+xs2 s2 code2b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=4 mult=4
 * code3, 8 legs
-xg3_1 vrep g3_1 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=8
-xg3_2 g3_1 g3_2 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=8
-xg3_3 g3_2 g3_3 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=8
-xg3_4 g3_3 g3_4 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=8
-xg3_5 g3_4 g3_5 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=8
-xg3_6 g3_5 g3_6 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=8
-xg3_7 g3_6 g3_7 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=8
-xg3_8 g3_7 g3_8 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=8
-xg3_9 g3_8 g3_9 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=8
-xg3_10 g3_9 s3 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=8
-xs3 s3 code3b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=8
+xg3_1 vrep g3_1 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=8 mult=8
+xg3_2 g3_1 g3_2 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=8 mult=8
+xg3_3 g3_2 g3_3 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=8 mult=8
+xg3_4 g3_3 g3_4 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=8 mult=8
+xg3_5 g3_4 g3_5 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=8 mult=8
+xg3_6 g3_5 g3_6 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=8 mult=8
+xg3_7 g3_6 g3_7 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=8 mult=8
+xg3_8 g3_7 g3_8 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=8 mult=8
+xg3_9 g3_8 g3_9 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=8 mult=8
+xg3_10 g3_9 s3 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=8 mult=8
+xs3 s3 code3b vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=8 mult=8
 
 * CURRENT SINKS
 * 12 x the bias cell's input diode (8/1) at its length, 1.2 mA, so each drop is about 0.6 V.

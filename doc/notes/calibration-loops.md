@@ -29,3 +29,4 @@ The duty that counts is that of ck_mux − ckb_mux, because the select switches 
 - The replica and REXT nodes carried unequal capacitance, so the StrongARM's kickback moved them differently and read the replica 2.4 to 4.8 mV high with the inputs either way round, which the swap cannot cancel. A 0.45 pF MIM from each comparator input to the supply brought the two thresholds within 0.25 mV.
 - In the dcc bench, alter on the code sources did not survive the reset that each pass needs for its presets, so every strobe ran at code 0. The code levels are parameters now.
 - The op listing of each transient names the node strobe, which the replay parser took for a record. The records are printed as decision lines.
+- The first whole run of the mismatch samples (`.ci/run` of commit 5d67e73, stopped once its dcc runs were in) spread the duty at ck_mux − ckb_mux for a 45% input from 28.3 to 38.2% at code 0 and from 49.2 to 58.6% at code 127, so sample 3 could not reach 50% and its loop failed at the end check. The kit's devices take their mismatch as 1/sqrt(w l mult), where mult is a parameter of the kit's subcircuit and not ngspice's m, and every instance here set m alone: a DAC leg of 127 units drew the mismatch of one unit. Every instance with m now sets mult to the same count, as the kit's schematic symbols do. The nominal runs do not change, because mult enters only the mismatch terms.
