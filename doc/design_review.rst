@@ -79,7 +79,10 @@ in this tree, or says plainly that it is pending and why.
        and holds the trimmed termination within 3% of 50 ohm (row
        term_trim_error, finding 5's ff case included); term_replica
        prints the drops (rows replica_drop and rext_drop); the logic
-       bench's offset cases cover ±15 mV.
+       bench's offset cases cover ±15 mV at tt. On the ss and ff curves
+       of the model bench a ±15 mV offset makes the pair at one trial
+       code tie, and the loop stops 3.5% (ss) and 4.2% (ff) from 50 ohm:
+       pending as lane:spec:loop_failures.
    * - 6
      - 26 closed-loop DCC runs of up to 1.3 µs on top of the lane overrun
        the CI aim.

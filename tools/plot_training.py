@@ -39,7 +39,8 @@ def main():
     strobes = range(len(dcc.strobes))
     top.step(strobes, [strobe.code for strobe in dcc.strobes], where="post", color="tab:blue")
     top.plot(strobes, [strobe.code for strobe in dcc.strobes], "o", color="tab:blue", markersize=3)
-    top.axhline(dcc.code, color="gray", linewidth=0.8, linestyle="--")
+    top.axhline(dcc.code, color="gray", linewidth=0.8, linestyle="--", label=f"final code {dcc.code}")
+    top.legend(fontsize=8, loc="lower right")
     top.set_ylabel("DCC code")
     top.set_ylim(-5, 132)
     top.set_title(args.title, fontsize=10)
@@ -51,7 +52,7 @@ def main():
     bottom.plot(strobes, codes, "o", color="tab:red", markersize=3, label="inputs straight")
     bottom.plot(swapped, [codes[index] for index in swapped], "s", color="black", markersize=4,
                 fillstyle="none", label="inputs swapped")
-    bottom.axhline(term.code, color="gray", linewidth=0.8, linestyle="--")
+    bottom.axhline(term.code, color="gray", linewidth=0.8, linestyle="--", label=f"final code {term.code}")
     bottom.set_ylabel("termination code")
     bottom.set_xlabel("strobe")
     bottom.set_ylim(-1, 16)

@@ -14,52 +14,65 @@ The FFE taps have no back channel. Their codes come from the lane's own statisti
 
 ## Results
 
-All figures are from the schematic netlists (no block is drawn yet) and were made by the sign-off run of `.ci/run` on a clean clone of commit e5cb939 (`signoff run signoff/lane.toml`, 2152 s of wall time on 8 cores), unless a row says otherwise. doc/results.md holds every row of that run by corner, and signoff/pending lists what is not met yet. "Own" marks the project's own rows; the others are the specification's, some of which it sets at one corner only.
+All figures are from the schematic netlists (no block is drawn yet) and were made by the sign-off run of `.ci/run` on a clean clone of commit 4daed89 (`signoff run signoff/lane.toml`), unless a row says otherwise. That run's spec check ended FAIL on one own row, loop_failures at ss and ff, which signoff/pending now lists (see below); every other row that is not pending was met. doc/results.md holds every row of that run by corner. "Own" marks the project's own rows; the others are the specification's, some of which it sets at one corner only.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | PRBS7 through the 15 dB cable, errors in 130 bits | 0 | 0 | 0 | 0 |
-| Far-end eye height, 0 V slicer, best phase (mV) | 171.1 | 158.9 | 173.7 | ≥ 40 at ss |
-| Far-end eye width at 0 V (UI) | 0.817 | 0.782 | 0.805 | ≥ 0.45 at ss |
-| Model's deterministic eye against the transistors (%) | 3.03 | 4.08 | 5.30 | ≤ 20 |
-| Statistical eye height at 1e-12, model estimate (mV) | 113.5 | 83.0 | 129.3 | ≥ 0 (own) |
-| Statistical eye width at 1e-12, model estimate (UI) | 0.661 | 0.563 | 0.706 | |
-| Eye width at 1e-12 over the 18 dB cable, model estimate (UI) | 0.567 | 0.414 | 0.652 | ≥ 0.3 at ss (stretch) |
-| Lane power, clock buffers included (mW) | 58.25 | 50.71 | 67.24 | ≤ 140 at tt |
-| Lane supply ripple at the decap, 1 nH bond wires (mVpp) | 5.14 | 5.02 | 6.04 | ≤ 36 (own) |
-| Launch swing into 100 ohm, taps off (mVppd) | 601.6 | 585.7 | 615.1 | ≥ 500 at ss |
+| Far-end eye height, 0 V slicer, best phase (mV) | 171.3 | 160.9 | 172.4 | ≥ 40 at ss |
+| Far-end eye width at 0 V (UI) | 0.858 | 0.850 | 0.857 | ≥ 0.45 at ss |
+| Model's deterministic eye against the transistors (%) | 2.02 | 4.64 | 2.82 | ≤ 20 |
+| Statistical eye height at 1e-12, model estimate (mV) | 114.5 | 82.5 | 131.3 | ≥ 0 (own) |
+| Statistical eye width at 1e-12, model estimate (UI) | 0.656 | 0.555 | 0.700 | |
+| Eye width at 1e-12 over the 18 dB cable, model estimate (UI) | 0.562 | 0.403 | 0.644 | ≥ 0.3 (stretch) |
+| Lane power, clock buffers included (mW) | 58.33 | 50.76 | 67.40 | ≤ 140 at tt |
+| Lane supply ripple at the decap, 1 nH bond wires (mVpp) | 4.86 | 4.47 | 6.08 | ≤ 36 (own) |
+| Launch swing into 100 ohm, taps off (mVppd) | | 585.7 | | ≥ 500 at ss |
 | De-emphasis at post code 31 (dB) | 12.01 | 11.98 | 12.04 | ≥ 9 |
 | Largest de-emphasis step (dB) | 0.503 | 0.496 | 0.508 | ≤ 1.2 |
 | Smallest de-emphasis step (dB) | 0.343 | 0.345 | 0.342 | ≥ 0 |
-| Return loss to 1.28 GHz after trim (dB) | −16.4 | −17.1 | −15.7 | ≤ −10 |
-| Duty error added by clkrx, worst of 45, 50 and 55% inputs (%) | 0.36 | 0.88 | 0.06 | ≤ 2 (own) |
-| DCC range, nearer end (%) | 10.28 | 10.51 | 10.42 | ≥ 8 (own) |
-| DCC range, farther end (%) | 10.37 | 10.67 | 10.55 | ≤ 12 (own) |
-| Largest DCC step (%) | 0.203 | 0.217 | 0.208 | ≤ 0.3 (own) |
+| Return loss to 1.28 GHz after the termination loop (dB) | −16.4 | −17.1 | −15.7 | ≤ −10 |
+| Termination after the loop in transistors, from 50 ohm (%) | 0.41 | 0.64 | 0.28 | ≤ 3 (own) |
+| Duty error of ck_mux − ckb_mux after the DCC loop in transistors, worse of 45% and 55% inputs (%) | 0.176 | 0.147 | 0.186 | ≤ 1.5 |
+| The same in the mismatch run, worst of 10 fixed-seed samples at each input, tt (%) | 0.371 | | | ≤ 1.5 |
+| Duty error added by clkrx, worst of 45, 50 and 55% inputs (%) | 0.36 | 0.89 | 0.06 | ≤ 2 (own) |
+| DCC correction at the nearer end code (%) | 10.15 | 11.20 | 9.07 | ≥ 8 (own) |
+| DCC correction at the farther end code (%) | 10.26 | 11.43 | 9.18 | ≤ 12 (own) |
+| Largest DCC step (%) | 0.203 | 0.224 | 0.178 | ≤ 0.3 (own) |
 | Slowest clock tree edge, 20–80% (ps) | 43.2 | 53.0 | 35.1 | ≤ 80 (own) |
 | Divider chain at DCC end codes, 45% and 55% inputs (failed runs) | 0 | 0 | 0 | 0 (own) |
 | Serializer bit order, 192 bits (errors) | 0 | 0 | 0 | 0 (own) |
+| Duty detector ripple (mVpp) | 0.47 | 0.27 | 0.88 | ≤ 1 (own) |
+| Duty detector settling to 1% of a 10% step (ns) | 64.4 | 83.1 | 48.7 | ≤ 100 (own) |
+| StrongARM offset, 3 sigma about the mean of 30 samples at tt, 0.9 V and 1.3 V common mode (mV) | 6.6, 8.4 | | | ≤ 15 (own) |
+| StrongARM decision, 1 mV past its offset (ns) | 0.63 | 0.77 | 0.52 | ≤ 2 (own) |
+| Drop across the termination replica (V) | 0.601 | 0.602 | 0.600 | ≥ 0.5 (own) |
+| Loops' decisions replayed into the RTL that gave another code (DCC, termination) | 0, 0 | 0, 0 | 0, 0 | 0 (own) |
+| RTL loops on the model with the corner's curves, failed of 5 closed-loop cases | 0 | 2 | 2 | 0 (own, pending) |
+| Logic bench cases in Icarus, failed of 16; unknown outputs after reset | 0; 0 | | | 0 at tt |
 | Tap headroom, all codes full: least VGS margin of an off device (mV) | 127 | 76 | 175 | ≥ 0 (own) |
-| Mux slice time constant (ps) | 45.0 | 51.6 | 40.2 | ≤ 60 (own) |
+| Mux slice time constant (ps) | 44.9 | 51.6 | 40.2 | ≤ 60 (own) |
 | Mux slice gate high (V) | 1.275 | 1.271 | 1.276 | 1.25 to 1.3 (own) |
 | Bias start-up from a supply ramp, reference over its operating point | 1.000 | 1.000 | 1.000 | 0.99 to 1.01 (own) |
-| Word-port cases in Icarus (failed of 14) | 0 | | | 0 (own) |
+| Word-port cases in Icarus (failed of 16) | 0 | | | 0 (own) |
 
-At the crossings that the locked corners do not reach, the same run holds clkrx at ss and −40 °C (worst duty error 1.03%), the mux gate high there (1.279 V) and at ff, 1.71 V and 85 °C (1.266 V), and the taps' off-device margin at ff, 1.71 V and 85 °C (37 mV on main). The dcc_ends row at ss and −40 °C gets no value: dcc_delay stops at code 0 there, which signoff/pending lists with the dcc_delay range at the passives crossings (doc/notes/crossed-corners.md).
+At the crossings that the locked corners do not reach, the same run holds clkrx at ss and −40 °C (worst duty error 1.03%), the mux gate high there (1.279 V) and at ff, 1.71 V and 85 °C (1.266 V), the taps' off-device margin at ff, 1.71 V and 85 °C (37 mV on main), and the divider at the DCC end codes at ss and −40 °C (no failed run). The DCC range at the passives crossings is in doc/notes/crossed-corners.md (runs outside CI).
 
-The model states its assumptions in every report: 1 ps rms random jitter, 1 mV rms noise at the receiver, and the even/odd UI difference of the corner's DCC code. Its figures are estimates. doc/plots/eye_ss.png is the far-end eye of the ss lane with the model's statistical contour over it, and doc/plots/bathtub_ss.png the model's bathtub at ss, both from this run (tools/plot_eye.py).
+The loop_failures misses are the two cases with the plan's ±15 mV comparator offset: the termination loop's pair at one trial code ties and the loop stops there, one code below the nearest, 3.5% from 50 ohm at ss and 4.2% at ff. The same cases pass at tt in the model bench and in the logic bench, and the DCC cases pass at every corner. The measured offset is smaller: 6.6 and 8.4 mV 3 sigma at 0.9 and 1.3 V, with means of −0.6 and −0.2 mV.
+
+The model states its assumptions in every report: 1 ps rms random jitter, 1 mV rms noise at the receiver, and the even/odd UI difference of the corner's DCC code. Its figures are estimates. doc/plots/eye_ss.png and doc/plots/bathtub_ss.png are from the run of e5cb939 (tools/plot_eye.py), before the loops chose the codes. doc/plots/training_tt.png shows the codes against strobe of the DCC loop (45% input) and the termination loop in transistors at tt in the run of 4daed89 (tools/plot_training.py).
 
 ## Codes trained at each corner
 
-The lane bench finds every code at run time, at its corner, and prints them. In the same run:
+The lane and model benches find every code at run time, at their corner, and print them. In the run of 4daed89:
 
 | Code | tt | ss | ff | Source |
 |---|---|---|---|---|
 | TAP_PRE / TAP_MAIN / TAP_POST | 0 / 31 / 26 | 0 / 31 / 27 | 2 / 31 / 26 | the model's search of all 32,768 codes on the statistical eye at 1e-12, written through the register port |
-| TERM | 8 | 13 | 3 | the replica search to 50 ohm per side (as the rl bench searches) |
-| DCC | 58 | 60 | 55 | the code nearest 50% at ck_mux for a 50% input, a SAR search in transistors |
+| TERM | 8 | 13 | 3 | rtl/term_loop.sv in Icarus around the model, on the replica curve that the corner's transistors gave |
+| DCC | 63 | 63 | 62 | rtl/dcc_loop.sv in Icarus around the model, on the DCC curve that the corner's transistors gave, for a 50% input |
 
-The termination and DCC loops that will find these codes on the part are not built yet; until then the bench's searches stand in for them.
+The duty of ck_mux − ckb_mux at those DCC codes was 49.92, 49.92 and 49.82% in transistors. The rl bench's termination loop in transistors chose the same TERM codes (8, 13 and 3).
 
 ## Use
 

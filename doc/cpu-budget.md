@@ -47,3 +47,15 @@ The benches that the termination and DCC loops bring are planned to fit as follo
 | lane | the RTL loops in Icarus around the model | seconds on top of the present lane |
 
 With ten mismatch samples these add about 40 CPU min to the 105 CPU min of the spec stage. On 8 cores that moves the spec stage's wall time little, because the longest runs stay dcc_sweep and lane at ff; the faults stage grows only if a new fault reruns the lane.
+
+## Run of 4daed89
+
+The `.ci/run` of commit 4daed89 on a clean clone added the calibration benches. Its spec stage took 1470 s of wall time (1012 s in the run above): the dcc bench adds 26 trim searches (6 at the corners, 20 in the mismatch run), each two short transients at 13 strobes, and the model and lane benches add the replica and DCC curves and the RTL loops in Icarus. CPU seconds that the benches printed or took in that run:
+
+| Bench | Seconds |
+|---|---|
+| lane, tt / ss / ff | 443 / 457 / 612 |
+| model, tt / ss / ff | 333 / 512 / 717 |
+| logic (16 cases in Icarus) | 28 |
+
+The per-run table of that run is at the end of its CI log (tools/bench_cpu.py). The whole run is over the 30-minute aim; the faults stage still reruns the lane at every corner for the retime fault.
