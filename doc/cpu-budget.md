@@ -58,4 +58,4 @@ The `.ci/run` of commit 4daed89 on a clean clone added the calibration benches. 
 | model, tt / ss / ff | 333 / 512 / 717 |
 | logic (16 cases in Icarus) | 28 |
 
-The per-run table of that run is at the end of its CI log (tools/bench_cpu.py). The whole run is over the 30-minute aim; the faults stage still reruns the lane at every corner for the retime fault.
+The whole run took 3294 s (54.9 min): spec 1470 s and faults 1762 s, where the retime fault reruns the lane at every corner. The dcc bench's 26 runs took 2516 s together, and tools/bench_cpu.py summed 10725 s over every run. The run is well over the 30-minute aim.
