@@ -217,19 +217,24 @@ def measure_replica(bench, codes):
     return replica, term
 
 
+def clock_load(header, netlist, vdd, codes, dcc_code):
+    """The clock tree at a DCC code, with the retimer and the driver on it, saving the mux clock pins."""
+    return f"""{includes(header, netlist)}
+vsupply vdd 0 {vdd}
+iref 0 iref 100u
+{clock_tree(vdd, dcc_code, retime_out="")}
+{driver_pins(codes, vdd)}
+{DRIVER}
+rload tx_p tx_n 100
+.save v(ck_mux) v(ckb_mux)"""
+
+
 def dcc_curve_deck(header, netlist, vdd, codes):
     # The detector compares the means of ck_mux and ckb_mux, so the curve is
     # the duty that gives the same difference of means: 50 % + (mean_p - mean_n) / 2 vdd.
     points = " ".join(str(point) for point in DCC_POINTS)
     return f"""* cadcabledrive DCC curve at the mux clock pins, as the duty detector sees it
-{includes(header, netlist)}
-vsupply vdd 0 {vdd}
-iref 0 iref 100u
-{clock_tree(vdd, 64, retime_out="")}
-{driver_pins(codes, vdd)}
-{DRIVER}
-rload tx_p tx_n 100
-.save v(ck_mux) v(ckb_mux)
+{clock_load(header, netlist, vdd, codes, 64)}
 .control
 set num_threads=1
 foreach point {points}
@@ -265,14 +270,7 @@ def measure_dcc_curve(bench, codes):
 def clock_deck(header, netlist, vdd, codes, dcc_code):
     # The duty is that of ck_mux - ckb_mux, where the select switches steer.
     return f"""* cadcabledrive clock at the mux pins at the loop's DCC code
-{includes(header, netlist)}
-vsupply vdd 0 {vdd}
-iref 0 iref 100u
-{clock_tree(vdd, dcc_code, retime_out="")}
-{driver_pins(codes, vdd)}
-{DRIVER}
-rload tx_p tx_n 100
-.save v(ck_mux) v(ckb_mux)
+{clock_load(header, netlist, vdd, codes, dcc_code)}
 .control
 set num_threads=1
 tran 5p 6.2n 3n 10p
