@@ -51,6 +51,10 @@ T_STOP = T_DATA + (N_BITS + 6) * UI
 T_SUPPLY = 10e-9        # the on-chip supply has settled from here on
 
 
+LEDGER = spice.Ledger()
+MODEL_STAGES = ("replica", "dcc curve", "loops", "clock", "dac tables", "pulses", "search", "eye")
+
+
 class Clock(NamedTuple):
     dcc_code: int
     duty_pct: float     # time with ck_mux above ckb_mux over the period
@@ -67,7 +71,7 @@ class Training(NamedTuple):
     conditions: model.Conditions
     search: model.Search
     eye: model.StatisticalEye
-    loop_failures: int      # closed-loop cases of the RTL on the model that missed
+    loop_failures: int      # closed-loop cases of the RTL on the model that missed, None where only the nominal ran
 
 
 # DECK PIECES
@@ -300,23 +304,27 @@ def measure_clock(bench, codes, dcc_code):
 
 # LOOPS ON THE MODEL
 
-def run_loops(bench, codes):
+def run_loops(bench, codes, cases):
     """The RTL's loops in Icarus around the model, on the curves that this corner's transistors gave."""
-    replica, term = measure_replica(bench, codes)
-    points = measure_dcc_curve(bench, codes)
+    with LEDGER.stage("replica"):
+        replica, term = measure_replica(bench, codes)
+    with LEDGER.stage("dcc curve"):
+        points = measure_dcc_curve(bench, codes)
     # The curve is taken through clkrx at a 50 % input, so its error is in the curve.
     curves = {"source": f"block runs of this lane bench at the {bench.corner} corner", "vdd": bench.vdd,
               "dcc": points, "clkrx_error_pct": 0.0, "detector": DETECTOR, "replica": replica, "term_ohm": term}
     path = bench.run_dir / "loop_curves.json"
     path.write_text(json.dumps(curves, indent=1))
-    results = logic.run_cases(path, logic.CLOSED_LOOP_CASES, bench.run_dir / "loops")
-    for name in logic.CLOSED_LOOP_CASES:
+    with LEDGER.stage("loops"):
+        results = logic.run_cases(path, cases, bench.run_dir / "loops")
+    for name in cases:
         print(f"loops: {name}: {logic.summary(results[name])}")
     nominal = results["nominal"]
     if not nominal["passed"]:
         raise SystemExit("lane: the loops found no codes on the model at 50 % input")
     term_code, dcc_code = int(nominal["term_code"]), int(nominal["dcc_code"])
-    return term_code, dict(term)[term_code], dcc_code, logic.loop_failures(results)
+    failures = logic.loop_failures(results) if set(cases) == set(logic.CLOSED_LOOP_CASES) else None
+    return term_code, dict(term)[term_code], dcc_code, failures
 
 
 # TAP DAC LEVELS
@@ -456,26 +464,37 @@ def take_pulses(bench, codes, clock, cable_name, tables):
 
 # TRAINING
 
+def biased_pulses(bench, codes, clock):
+    with LEDGER.stage("dac tables"):
+        tables = dac_tables(bench, codes)
+    with LEDGER.stage("pulses"):
+        return take_pulses(bench, codes, clock, "cable15", tables)
+
+
 def pulse_bias(codes):
     """Each tap at its code, but at least 1: a tap at code 0 has no pulse to scale."""
     return {tap: max(code, 1) for tap, code in zip(TAPS, codes)}
 
 
-def train(bench):
-    term_code, term_ohm, dcc_code, loop_failures = run_loops(bench, dict(FIRST_CODES, term=8))
-    clock = measure_clock(bench, dict(FIRST_CODES, term=term_code), dcc_code)
+def train(bench, loop_cases):
+    term_code, term_ohm, dcc_code, loop_failures = run_loops(bench, dict(FIRST_CODES, term=8), loop_cases)
+    with LEDGER.stage("clock"):
+        clock = measure_clock(bench, dict(FIRST_CODES, term=term_code), dcc_code)
     conditions = model.Conditions(ui=UI, jitter_rms=JITTER_RMS, noise_rms=NOISE_RMS,
                                   duty_error_pct=clock.duty_pct - 50.0)
 
     # first pass at a fixed bias, second at the codes that the first found
     codes = dict(FIRST_CODES, term=term_code)
-    pulses = take_pulses(bench, codes, clock, "cable15", dac_tables(bench, codes))
-    first = model.search_codes(pulses, conditions).best.codes
+    pulses = biased_pulses(bench, codes, clock)
+    with LEDGER.stage("search"):
+        first = model.search_codes(pulses, conditions).best.codes
     if pulse_bias(first) != FIRST_CODES:
         codes = dict(pulse_bias(first), term=term_code)
-        pulses = take_pulses(bench, codes, clock, "cable15", dac_tables(bench, codes))
-    search = model.search_codes(pulses, conditions)
-    eye = model.statistical_eye(pulses, search.best.codes, conditions)
+        pulses = biased_pulses(bench, codes, clock)
+    with LEDGER.stage("search"):
+        search = model.search_codes(pulses, conditions)
+    with LEDGER.stage("eye"):
+        eye = model.statistical_eye(pulses, search.best.codes, conditions)
     return Training(term_code, term_ohm, clock, dict(zip(TAPS, search.best.codes), term=term_code), first,
                     pulses, conditions, search, eye, loop_failures)
 
@@ -515,7 +534,8 @@ def report_training(training, corner):
     print(f"code_term = {training.term_code}")
     print(f"code_dcc = {clock.dcc_code}")
     print(f"dcc_duty_pct = {clock.duty_pct:.3f}")
-    print(f"loop_failures = {training.loop_failures}")
+    if training.loop_failures is not None:
+        print(f"loop_failures = {training.loop_failures}")
     print(f"stat_eye_height_mv = {training.eye.height_mv:.2f}")
     print(f"stat_eye_width_ui = {training.eye.width_ui:.3f}")
 
@@ -665,7 +685,8 @@ def main():
         raise SystemExit("usage: lane.py model|lane")
     mode = sys.argv[1]
     bench = spice.bench_env(mode)
-    training = train(bench)
+    # The lane needs only the codes of the nominal case; loop_failures is the model bench's row.
+    training = train(bench, logic.CLOSED_LOOP_CASES if mode == "model" else ["nominal"])
     report_training(training, bench.corner)
 
     if mode == "model":
@@ -673,17 +694,21 @@ def main():
         # DAC tables are ratios of DC levels, which a linear cable leaves as they are.
         tables = dict(zip(TAPS, training.pulses.tables))
         codes = dict(pulse_bias(training.search.best.codes), term=training.term_code)
-        pulses = take_pulses(bench, codes, training.clock, "cable18", tables)
-        search = model.search_codes(pulses, training.conditions)
-        stretch = model.statistical_eye(pulses, search.best.codes, training.conditions)
+        with LEDGER.stage("18 dB pulses"):
+            pulses = take_pulses(bench, codes, training.clock, "cable18", tables)
+        with LEDGER.stage("18 dB search"):
+            search = model.search_codes(pulses, training.conditions)
+            stretch = model.statistical_eye(pulses, search.best.codes, training.conditions)
         print(f"model: 18 dB cable, codes {'/'.join(str(code) for code in search.best.codes)}, "
               f"eye height at 1e-12 {stretch.height_mv:.2f} mV (estimate)")
         print(f"eye_width_18db_ui = {stretch.width_ui:.3f}")
         write_model_record(bench.run_dir / "model.json", training)
+        print(f"cpu by stage: {LEDGER.report()}")
         print(f"cpu_s = {spice.cpu_seconds():.1f}")
         return
 
-    registers, edges, margin, found, rotation, sent, opening, power, ripple = run_lane(bench, training)
+    with LEDGER.stage("lane transient"):
+        registers, edges, margin, found, rotation, sent, opening, power, ripple = run_lane(bench, training)
     period = np.roll(np.array(prbs.prbs7(127)), -rotation)
     modelled = model.deterministic_eye(training.pulses, training.search.best.codes, period,
                                        training.conditions)
@@ -713,6 +738,7 @@ def main():
     print(f"model_error_pct = {error_pct:.2f}")
     print(f"power_mw = {power:.2f}")
     print(f"supply_ripple_mv = {ripple:.2f}")
+    print(f"cpu by stage: {LEDGER.report()}; model part {LEDGER.total(MODEL_STAGES):.1f} s")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 

@@ -3,6 +3,7 @@ import os
 import re
 import resource
 import subprocess
+from contextlib import contextmanager
 from pathlib import Path
 from typing import NamedTuple
 
@@ -87,3 +88,27 @@ def bench_env(name):
 def cpu_seconds():
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     return sum(item.ru_utime + item.ru_stime for item in used)
+
+
+class Ledger:
+    """CPU seconds of a command bench by stage, its simulator runs included."""
+
+    def __init__(self):
+        self.entries = []
+
+    @contextmanager
+    def stage(self, name):
+        start = cpu_seconds()
+        try:
+            yield
+        finally:
+            self.entries.append((name, cpu_seconds() - start))
+
+    def total(self, names=None):
+        return sum(seconds for name, seconds in self.entries if names is None or name in names)
+
+    def report(self):
+        merged = {}
+        for name, seconds in self.entries:
+            merged[name] = merged.get(name, 0.0) + seconds
+        return ", ".join(f"{name} {seconds:.1f} s" for name, seconds in merged.items())
