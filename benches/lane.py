@@ -31,7 +31,12 @@ CABLES = {name: cable.read_subcircuit(ROOT / "spice" / f"{name}.spice") for name
 # MODEL ASSUMPTIONS
 JITTER_RMS = 1e-12      # random jitter at the far end, s
 NOISE_RMS = 1e-3        # noise at the receiver, V
-FIRST_CODES = {"pre": 1, "main": 31, "post": 26}  # bias of the first pulse run: the codes trained at tt
+FIRST_CODES = {"pre": 1, "main": 31, "post": 26}  # taps in the calibration decks: the codes trained at tt
+# The first pulse run is biased at the codes that the training ended on at each
+# corner in the CI run of 2990b41, and at FIRST_CODES elsewhere. A search that
+# ends on other codes takes the pulses again at its own, so these decide only
+# whether that second run is needed.
+FIRST_BIAS = {"tt": FIRST_CODES, "ss": {"pre": 1, "main": 31, "post": 27}, "ff": {"pre": 2, "main": 31, "post": 26}}
 
 # PULSE PLAN
 # One isolated 1 on each tap over a run of 0s on every tap; the quiet
@@ -66,6 +71,7 @@ class Training(NamedTuple):
     term_ohm: float
     clock: Clock
     codes: dict             # pre, main, post and term
+    start: tuple            # bias of the first pulses
     first: tuple            # codes found on the first pulses
     pulses: model.TapPulses
     conditions: model.Conditions
@@ -150,6 +156,9 @@ xdiv160 ck320 rst ck160 ck160b vdd 0 div2
 xdiv80 ck160 rst ck80 ck80b vdd 0 div2"""
 
 
+CHANNEL_NODES = ("xcable.", "tx_", "rx_")
+
+
 def far_end(cable_name):
     return f"""xcable tx_p tx_n rx_p rx_n {cable_name}
 crxp rx_p 0 200f
@@ -167,6 +176,9 @@ def includes(header, netlist, cable_name=None):
 # CALIBRATION CURVES AT THE CORNER
 
 DCC_POINTS = list(range(0, 128, 8)) + [127]
+# At ss the period after the second ck_mux rise ends at 2.63 ns for code 0, which a
+# 2.6 ns run cut short (a curve point 0.5 % off); the curve deck now fails such a window.
+DCC_CURVE_STOP = 2.8e-9
 REXT_OHM = 500.0        # bench precision resistor, ten times the termination per side
 DETECTOR = {"r1": 1998.0, "c1": 4.30e-12, "r2": 19970.0, "c2": 0.40e-12}  # duty_detect at tt, with the comparator gates
 
@@ -244,14 +256,14 @@ set num_threads=1
 foreach point {points}
   let trial = $point
 {set_code("dcc", 7, "trial", vdd)}
-  tran 1p 2.6n 0 5p
+  tran 1p {DCC_CURVE_STOP} 0 5p
   let rise = -1
   meas tran rise when v(ck_mux)={vdd / 2} rise=2
   let until = rise + {CK_PERIOD}
   meas tran mean_p avg v(ck_mux) from=$&rise to=$&until
   meas tran mean_n avg v(ckb_mux) from=$&rise to=$&until
   let duty = 50 + 50 * (mean_p - mean_n) / {vdd}
-  if rise < 0
+  if rise < 0 or until > {DCC_CURVE_STOP}
     let duty = -1
   end
   echo "dcc_point $point $&duty"
@@ -341,9 +353,8 @@ def swept_pins(name, width, value, vdd):
 
 
 def dac_deck(header, netlist, vdd, codes):
-    # Far-end DC level against each tap's code, the others at their codes. A
-    # DC sweep starts each code from the last solution, where an op per code
-    # began with gmin stepping every time (70 s against 12 s at tt).
+    # Far-end DC level against each tap's code, the others at their codes,
+    # one DC sweep a tap (an op per code took 70 s against 12 s at tt).
     sweeps = []
     for index, tap in enumerate(TAPS):
         sweeps += [f"dc vx{tap} 0 31 1", "let levels = v(rx_p) - v(rx_n)", "let code = 0", "while code < 32",
@@ -372,7 +383,14 @@ quit
 
 
 def dac_tables(bench, codes):
-    log = spice.run(bench.run_dir, "dac", dac_deck(bench.header, bench.netlist, bench.vdd, codes))
+    # At ff and -40 C every point of the sweep fell back to gmin stepping.
+    # Newton from ngspice's own first guess does not converge where an on
+    # nfet holds a node low against a weak load, and each point starts from
+    # that guess. Nodesets of the circuit's operating point took the ff deck
+    # from 66 to 19 CPU s with every level within 10 uV. The channel's nodes
+    # get none, because nodesets there moved the far-end level by 0.9 mV.
+    log = spice.run_from_operating_point(bench.run_dir, "dac", dac_deck(bench.header, bench.netlist, bench.vdd, codes),
+                                         skip=CHANNEL_NODES)
     levels = np.full((len(TAPS), 32), np.nan)
     for index, code, level in spice.echoed(log, "dac_level", 3):
         levels[int(index), int(code)] = level
@@ -412,7 +430,8 @@ def pulse_deck(header, netlist, vdd, codes, clock, cable_name, out_file):
             sources.append(f"v{tap}{side} s{tap}_{side} 0 {data_pwl(stream, change[side], vdd)}")
             sources.append(f"r{tap}{side} s{tap}_{side} b{tap}_{side} 300")
             sources.append(f"xb{tap}_{side} b{tap}_{side} {tap}_{side} vdd 0 retime_buf")
-    t_stop = PULSE_UI * UI + CABLES[cable_name].delay + 2e-9
+    # the post pulse's window closes POST_UI after its slot, which opens within one clock period
+    t_stop = (pulse_slot("post") + POST_UI + 2) * UI + CK_PERIOD + CABLES[cable_name].delay
     return f"""* cadcabledrive tap pulse responses through {cable_name}
 {includes(header, netlist, cable_name)}
 vsupply vdd 0 {vdd}
@@ -456,6 +475,8 @@ def take_pulses(bench, codes, clock, cable_name, tables):
     pulses = {}
     for tap, shift in zip(TAPS, (1, 0, -1)):
         start = slot_zero + delay + (pulse_slot(tap) + shift) * UI
+        if start + grid[-1] > time[-1]:
+            raise SystemExit(f"lane: the {tap} pulse runs past the end of {name}")
         pulses[tap] = np.interp(start + grid, time, v) - baseline
     path = bench.run_dir / f"{name}.pulse"
     model.write_pulses(path, grid, pulses["pre"], pulses["main"], pulses["post"])
@@ -483,20 +504,20 @@ def train(bench, loop_cases):
     conditions = model.Conditions(ui=UI, jitter_rms=JITTER_RMS, noise_rms=NOISE_RMS,
                                   duty_error_pct=clock.duty_pct - 50.0)
 
-    # first pass at a fixed bias, second at the codes that the first found
-    codes = dict(FIRST_CODES, term=term_code)
-    pulses = biased_pulses(bench, codes, clock)
-    with LEDGER.stage("search"):
-        first = model.search_codes(pulses, conditions).best.codes
-    if pulse_bias(first) != FIRST_CODES:
-        codes = dict(pulse_bias(first), term=term_code)
-        pulses = biased_pulses(bench, codes, clock)
+    # first pass at the corner's bias, second at the codes that the first found
+    start = FIRST_BIAS.get(bench.corner, FIRST_CODES)
+    pulses = biased_pulses(bench, dict(start, term=term_code), clock)
     with LEDGER.stage("search"):
         search = model.search_codes(pulses, conditions)
+    first = search.best.codes
+    if pulse_bias(first) != start:
+        pulses = biased_pulses(bench, dict(pulse_bias(first), term=term_code), clock)
+        with LEDGER.stage("search"):
+            search = model.search_codes(pulses, conditions)
     with LEDGER.stage("eye"):
         eye = model.statistical_eye(pulses, search.best.codes, conditions)
-    return Training(term_code, term_ohm, clock, dict(zip(TAPS, search.best.codes), term=term_code), first,
-                    pulses, conditions, search, eye, loop_failures)
+    return Training(term_code, term_ohm, clock, dict(zip(TAPS, search.best.codes), term=term_code),
+                    tuple(start[tap] for tap in TAPS), first, pulses, conditions, search, eye, loop_failures)
 
 
 def register_writes(training, path):
@@ -521,11 +542,12 @@ def report_training(training, corner):
     print(f"corner {corner}: the loops on the model chose termination code {training.term_code} "
           f"({training.term_ohm:.1f} ohm per side in transistors) and DCC code {clock.dcc_code} "
           f"(ck_mux - ckb_mux duty {clock.duty_pct:.2f} % in transistors for a 50 % input)")
+    start = "/".join(str(code) for code in training.start)
     first = "/".join(str(code) for code in training.first)
     taken = "/".join(str(code) for code in training.pulses.taken)
+    second = "taken again at" if taken != start else "kept at"
     print(f"model: pulses of the transistor driver through the cable at the corner, first at codes "
-          f"{FIRST_CODES['pre']}/{FIRST_CODES['main']}/{FIRST_CODES['post']}, whose search gave {first}; "
-          f"the final pulses were taken at {taken}")
+          f"{start}, whose search gave {first}; the final pulses were {second} {taken}")
     for line in training.search.report().splitlines() + training.eye.report().splitlines():
         print(f"model: {line}")
     print(f"code_pre = {training.codes['pre']}")

@@ -45,6 +45,50 @@ def run(run_dir, name, deck_text, timeout_s=3600):
     return text
 
 
+NODE_LINE = re.compile(r"^\.ic v\(([^()\s]+)\) = (\S+)$")
+
+
+def nodesets(ic_text, skip=()):
+    """.nodeset lines from the node voltages that ngspice's wrnodev wrote, less the nodes under a prefix in skip."""
+    lines = []
+    for line in ic_text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = NODE_LINE.match(line)
+        if not match:
+            raise SpiceError(f"garbled node voltage line: {line}")
+        node, value = match.groups()
+        try:
+            level = float(value)
+        except ValueError as error:
+            raise SpiceError(f"garbled node voltage line: {line}") from error
+        if not math.isfinite(level):
+            raise SpiceError(f"not a finite node voltage: {line}")
+        if not node.startswith(tuple(skip)):
+            lines.append(f".nodeset v({node})={value}")
+    if not lines:
+        raise SpiceError("no node voltages to start from")
+    return "\n".join(lines) + "\n"
+
+
+def run_from_operating_point(run_dir, name, deck_text, skip=(), timeout_s=3600):
+    """Runs a deck whose control block solves many DC points from .nodeset lines of the circuit's own
+    operating point, which a first run of the same netlist finds."""
+    head, marker, control = deck_text.partition("\n.control\n")
+    if not marker or ".control" in control:
+        raise SpiceError(f"{name}: the deck needs exactly one control block")
+    ic_file = Path(run_dir) / f"{name}_op.ic"
+    ic_file.unlink(missing_ok=True)
+    run(run_dir, f"{name}_op", f"{head}\n.control\nset num_threads=1\nop\nwrnodev {ic_file}\nquit\n.endc\n.end\n",
+        timeout_s)
+    if not ic_file.exists():
+        raise SpiceError(f"{name}: the operating point run wrote no node voltages")
+    starts = Path(run_dir) / f"{name}_nodeset.spice"
+    starts.write_text(nodesets(ic_file.read_text(), skip))
+    return run(run_dir, name, f"{head}\n.include {starts}{marker}{control}", timeout_s)
+
+
 def echoed(text, tag, fields):
     """Rows of numbers that a deck printed as 'tag a b ...'; raises when none are there."""
     rows = []

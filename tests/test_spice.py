@@ -46,3 +46,52 @@ def test_bench_env_missing_variable_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SystemExit):
         spice.bench_env("lane")
+
+
+def test_nodesets_from_wrnodev_text():
+    text = ("* Intermediate Transient Solution\n* Recorded at simulation time: 0\n"
+            ".ic v(vdd) = 1.89\n.ic v(xdrv.xbias.pg) = 0.419\n.ic v(xcable.mp5) = 1.508\n.ic v(rx_p) = 1.507\n")
+    lines = spice.nodesets(text, skip=("xcable.", "rx_")).splitlines()
+    assert lines == [".nodeset v(vdd)=1.89", ".nodeset v(xdrv.xbias.pg)=0.419"]
+
+
+@pytest.mark.parametrize("line", [".ic v(a) 0.5", ".ic v(a) = x", ".ic v(a) = nan", "v(a) = 0.5"])
+def test_nodesets_garbled_raise(line):
+    with pytest.raises(spice.SpiceError):
+        spice.nodesets(".ic v(vdd) = 1.8\n" + line + "\n")
+
+
+def test_nodesets_none_left_raises():
+    with pytest.raises(spice.SpiceError):
+        spice.nodesets("* header only\n")
+    with pytest.raises(spice.SpiceError):
+        spice.nodesets(".ic v(rx_p) = 1.5\n", skip=("rx_",))
+
+
+def test_operating_point_run_needs_one_control_block(tmp_path):
+    deck = "* two blocks\nr1 a 0 1\n.control\nop\n.endc\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError):
+        spice.run_from_operating_point(tmp_path, "deck", deck)
+    with pytest.raises(spice.SpiceError):
+        spice.run_from_operating_point(tmp_path, "deck", "* none\nr1 a 0 1\n.end\n")
+
+
+def test_ledger_adds_stages():
+    ledger = spice.Ledger()
+    with ledger.stage("a"):
+        sum(range(1000))
+    with ledger.stage("b"):
+        pass
+    with ledger.stage("a"):
+        pass
+    assert [name for name, _ in ledger.entries] == ["a", "b", "a"]
+    assert ledger.total() >= ledger.total(["a"]) >= 0
+    assert ledger.report().startswith("a ") and ", b " in ledger.report()
+
+
+def test_operating_point_run_starts_from_its_own_op(tmp_path):
+    deck = ("* divider\nv1 a 0 1\nr1 a b 3k\nr2 b 0 1k\n.control\nset num_threads=1\ndc v1 0 2 1\n"
+            "let half = v(b)[2]\necho \"level $&half\"\nquit\n.endc\n.end\n")
+    log = spice.run_from_operating_point(tmp_path, "divider", deck, skip=("a",))
+    assert spice.echoed(log, "level", 1) == [[0.5]]
+    assert (tmp_path / "divider_nodeset.spice").read_text() == ".nodeset v(b)=0.25\n"

@@ -1,0 +1,17 @@
+# Operating points at ff and −40 °C
+
+At the ff corner every DC solution of a lane deck fell back to gmin stepping, and a DC sweep did so at every point. The DAC deck of the model bench took 66 CPU s at ff for three sweeps of 32 codes, against about 12 s at tt, and each operating point of the DCC curve and the dcc and dcc_sweep decks cost about as much as the 2.6 ns transient after it.
+
+## Cause
+
+The smallest deck that shows it is one nfet_01v8 (W = 2 µm, L = 0.15 µm) with its gate at 1.89 V and its drain pulled up through 1 Gohm, at ff and −40 °C. Newton from ngspice's default first guess does not converge in 100 iterations, and dynamic gmin stepping then takes about 130. The same deck converges directly at tt and 27 °C, with the gate at 1.5 V, with W = 0.42 µm or L = 1 µm, with the drain held by a source, or with a nodeset on the drain anywhere within about 50 mV of its 0.5 µV solution. Looser tolerances (reltol 0.1, abstol 1 µA, vntol 1 mV), more iterations, rshunt down to 1 Mohm, gminfactor, method and bypass options changed nothing, and the transient operating point (optran) failed on the whole deck. Every on nfet that holds a node low against a weak load is such a case, so every deck with logic in it has several.
+
+A DC sweep in ngspice starts each point from that first guess, not from the last point's solution, so each of the 96 points of the DAC deck repeated the gmin stepping (about 750 iterations a point). The transient itself is not affected: the node capacitances keep Newton near the solution at every time point.
+
+## Fix
+
+- `cadcabledrive.spice.run_from_operating_point` runs the deck's netlist once with `op` and `wrnodev`, writes the node voltages as `.nodeset` lines and includes them in the real deck. Each DC point then starts near the operating point, and only the points where many nodes move (5 of 96 in the DAC deck) still need gmin stepping. The ff DAC deck went from 66 to 19 CPU s, plus about 7 s for the first run, and every far-end level stayed within 10 µV of the plain sweep.
+- The channel's nodes (`xcable.*`, `tx_*`, `rx_*`) get no nodeset. With nodesets on them the operating point of the DAC deck moved the far-end difference by 0.9 mV (137.32 against 138.20 mV), where the plain run and one with reltol 1e-6 agreed to the last digit. The on-chip nodes alone give the plain result.
+- The replica deck (16 operating points of a static circuit) and the DCC curve (17 transients, each with its operating point) gained nothing from nodesets: 12.7 against 23.2 CPU s for the replica, 98.9 against 94.7 s for the curve, because a DCC code moves the starving bias too far for the nodesets of one code to help the next. They run as before.
+
+Nothing in the design changes. Decks that the sign-off runs as plain ngspice decks cannot include a file that their own run writes, so this applies to the command benches.
