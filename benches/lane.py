@@ -251,6 +251,10 @@ def dcc_curve_deck(header, netlist, vdd, codes):
     points = " ".join(str(point) for point in DCC_POINTS)
     return f"""* cadcabledrive DCC curve at the mux clock pins, as the duty detector sees it
 {clock_load(header, netlist, vdd, codes, 64)}
+* At ff and ss every operating point here ends in gmin stepping, so the direct
+* attempt is skipped. With KLU as well, three codes gave the same duty to the
+* last digit in 23 % less CPU at ff and 1 % less at tt, run side by side.
+.option klu noopiter
 .control
 set num_threads=1
 foreach point {points}
