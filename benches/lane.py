@@ -206,8 +206,6 @@ xreplica {bus("rep", 4)} swap0 iref rext outp outn vdd 0 term_replica
 vrp rp 0 {vdd - 0.3}
 vrn rn 0 {vdd - 0.3}
 xterm rp rn {bus("rep", 4)} vdd 0 term
-* every operating point at ff ends in gmin stepping: the same figures in 26 % less CPU
-.option klu noopiter
 .control
 set num_threads=1
 let code = 0
@@ -254,10 +252,6 @@ def dcc_curve_deck(header, netlist, vdd, codes):
     points = " ".join(str(point) for point in DCC_POINTS)
     return f"""* cadcabledrive DCC curve at the mux clock pins, as the duty detector sees it
 {clock_load(header, netlist, vdd, codes, 64)}
-* At ff and ss every operating point here ends in gmin stepping, so the direct
-* attempt is skipped. With KLU as well, three codes gave the same duty to the
-* last digit in 23 % less CPU at ff and 1 % less at tt, run side by side.
-.option klu noopiter
 .control
 set num_threads=1
 foreach point {points}
@@ -448,7 +442,8 @@ iref 0 iref 100u
 {chr(10).join(sources)}
 {DRIVER}
 {far_end(cable_name)}
-* KLU gave the ff pulses within 1 nV of Sparse's in 11 % less CPU
+* KLU gave the ff pulses within 1 nV of Sparse's in 11 % less CPU. A bias core
+* in its second state would make them disagree with the lane's transient.
 .save v(rx_p) v(rx_n) v(ck_mux)
 .option klu
 .tran 2p {t_stop} 0 10p
@@ -671,7 +666,9 @@ xlane ckin_p ckin_n {bus("w", 16)} rst iref {codes_bus} tx_p tx_n ck160 ck80 vdd
 * CABLE AND FAR END
 {far_end("cable15")}
 
-* KLU took the ff lane from 457 to 235 CPU s; the eye moved by 0.08 mV and 0.003 UI
+* KLU took the ff lane from 457 to 235 CPU s; the eye moved by 0.08 mV and 0.003 UI.
+* With KLU the bias core's operating point can land in its second state (seen
+* in a dcc mismatch sample), which the model agreement row would show here.
 .save v(rx_p) v(rx_n) i(vsupply) v(ck160) v(vdd) v(vss)
 .option klu
 .tran 5p {T_STOP} 0 20p
