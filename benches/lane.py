@@ -442,10 +442,7 @@ iref 0 iref 100u
 {chr(10).join(sources)}
 {DRIVER}
 {far_end(cable_name)}
-* KLU gave the ff pulses within 1 nV of Sparse's in 11 % less CPU. A bias core
-* in its second state would make them disagree with the lane's transient.
 .save v(rx_p) v(rx_n) v(ck_mux)
-.option klu
 .tran 2p {t_stop} 0 10p
 .control
 set num_threads=1
@@ -668,7 +665,8 @@ xlane ckin_p ckin_n {bus("w", 16)} rst iref {codes_bus} tx_p tx_n ck160 ck80 vdd
 
 * KLU took the ff lane from 457 to 235 CPU s; the eye moved by 0.08 mV and 0.003 UI.
 * With KLU the bias core's operating point can land in its second state (seen
-* in a dcc mismatch sample), which the model agreement row would show here.
+* in a dcc mismatch sample). Here the model's pulses, taken with Sparse, would
+* then disagree with the lane (model_agreement), and power and eye would move.
 .save v(rx_p) v(rx_n) i(vsupply) v(ck160) v(vdd) v(vss)
 .option klu
 .tran 5p {T_STOP} 0 20p
