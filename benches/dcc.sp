@@ -39,7 +39,7 @@ rsp sp ckin_p 50
 rsn sn ckin_n 50
 
 * CODE INPUTS
-* parameters, because every pass starts with a reset
+* parameters too, so that the reset before each strobe keeps the code
 .param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=0
 vc0 code0 0 dc {c0}
 vc1 code1 0 dc {c1}
@@ -101,10 +101,8 @@ cwq q 0 10f
 
 .control
 set num_threads=1
-op
-let vsup_level = v(vdd)
 setplot const
-let vhi = op1.vsup_level
+let vhi = @vsup[dc]
 let vmid = vhi/2
 let tclk = 781.25e-12
 let strobe_at = 1.2e-9
@@ -147,13 +145,16 @@ while state < 4
   while bit < 7
     let level = vhi*(rest - 2*floor(rest/2))
     let rest = floor(rest/2)
+    alter vc$&bit dc = $&level
     alterparam c$&bit = $&level
     let bit = bit + 1
   end
 
   * PASS 1: MEANS AND DUTY AT THE MUX PINS
-  alterparam t_strobe = 100n
-  reset
+  * Only the presets need a reload, so this pass runs on the circuit as the
+  * last strobe left it, with the code sources altered in place and the strobe
+  * (the vstb pulse with its delay at 100n) held off.
+  alter @vstb[pulse] = [ 0 $&vhi 100n 100p 100p 12.4n 100n ]
   save v(ck_mux) v(ckb_mux) v(xdet.mid_p)
   tran 1p 2.6n 0 5p
   let tr = -1

@@ -27,6 +27,6 @@ The duty that counts is that of ck_mux − ckb_mux, because the select switches 
 - The first detector (2 kohm and 3 pF, then 20 kohm and 0.27 pF) settled within the loop's 62.5 ns at ss but left 1.8 mV of ripple at ff, because res_high_po and the MIM move its time constants by 1.8 times between the two corners. The capacitors were raised by 1.45 times: the ripple is now 0.88 mV at ff and the settling 83 ns at ss, within the strobe interval but past the 62.5 ns that the loop leaves, so at ss a decision sees up to about 2 % of the last step. The logic bench's detector has the circuit's time constants, and its 53 % case still ends within one code of the ideal. Three sections would meet both with less capacitance, at the cost of a second ripple node to preset in the dcc bench.
 - With the NAND latch on the StrongARM outputs directly, the typical offset was +4.6 mV at 0.9 V and +14 mV at 1.3 V, because the held latch loads its two outputs unequally. Two inverters on each side took it to 0.04 mV.
 - The replica and REXT nodes carried unequal capacitance, so the StrongARM's kickback moved them differently and read the replica 2.4 to 4.8 mV high with the inputs either way round, which the swap cannot cancel. A 0.45 pF MIM from each comparator input to the supply brought the two thresholds within 0.25 mV.
-- In the dcc bench, alter on the code sources did not survive the reset that each pass needs for its presets, so every strobe ran at code 0. The code levels are parameters now.
+- In the dcc bench, alter on the code sources did not survive the reset that each pass then made for its presets, so every strobe ran at code 0. The code levels are parameters now. Only the strobe pass resets, and the first pass alters the code sources in place on the circuit that the last strobe left.
 - The op listing of each transient names the node strobe, which the replay parser took for a record. The records are printed as decision lines.
 - The first whole run of the mismatch samples (`.ci/run` of commit 5d67e73, stopped once its dcc runs were in) spread the duty at ck_mux − ckb_mux for a 45% input from 28.3 to 38.2% at code 0 and from 49.2 to 58.6% at code 127, so sample 3 could not reach 50% and its loop failed at the end check. The kit's devices take their mismatch as 1/sqrt(w l mult), where mult is a parameter of the kit's subcircuit and not ngspice's m, and every instance here set m alone: a DAC leg of 127 units drew the mismatch of one unit. Every instance with m now sets mult to the same count, as the kit's schematic symbols do. The nominal runs do not change, because mult enters only the mismatch terms.
