@@ -136,6 +136,10 @@ cck80 ck80 0 20f
 
 .control
 set num_threads=1
+
+* The op fails direct Newton at every corner and ends in gmin stepping, so it
+* starts there. KLU factors the 7,258 equations faster than Sparse.
+option noopiter klu
 tran 10p 56.5n
 
 meas tran vhi max v(vdd)
