@@ -116,7 +116,8 @@ set num_threads=1
 * clock source is held at its first level meanwhile, so the rest of the lane
 * stays static, and reset rebuilds the circuit with the clock running after
 * the search. Gear steps keep trapezoidal ringing out of the settled levels.
-* Every code's resistance matched its own op within 2 ppm at ff, ss and tt.
+* In the deemph bench, which holds the same replica on the same sources, every
+* code's resistance matched its own op within 2 ppm at ff, ss and tt.
 alterparam clock_start=1
 reset
 option noopiter klu method=gear
