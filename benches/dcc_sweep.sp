@@ -82,6 +82,12 @@ c320 q320 0 52f
 c160 q160 0 150f
 c80 q80 0 40f
 
+* SOLVER
+* KLU gives the same duty lines as Sparse in less time. Every op of the runs at
+* ss and ff needed gmin stepping, which starts over from zero, so the direct
+* attempt is skipped.
+.option klu noopiter
+
 .control
 set num_threads=1
 op
@@ -94,6 +100,7 @@ let v20 = 0.2*vhi
 let v80 = 0.8*vhi
 let tclk = 781.25e-12
 let quarter = tclk/4
+let window = 2.4e-9
 let edge_worst = -1
 let codes = 128
 let duty = vector(codes)
@@ -116,13 +123,16 @@ while code < codes
   * runs of 12 ns at ss, that duty was off by +0.035%, +0.004% and
   * -0.007% at codes 0, 64 and 127, smooth in the code, so no step moves by
   * more than 0.001%. Steps of 5 ps at most kept the steps from code 63 to 65
-  * within 0.006% of those with 2 ps steps.
+  * within 0.006% of those with 2 ps steps. After code 0 the window ends a
+  * quarter period after the fall of the code before. The points up to the
+  * end do not depend on it: code 0 at ff gave the same rise and fall for
+  * windows of 1.95, 2.2 and 2.4 ns.
   if code = 64
     save v(ck_mux) v(ckb_mux) v(ck_ret) v(ckb_ret) v(ck_div)
   else
     save v(ck_mux)
   end
-  tran 1p 2.4n 0 5p
+  tran 1p $&window 0 5p
   let misses = 0
   let tr = -1
   let tf = -1
@@ -132,6 +142,7 @@ while code < codes
     let misses = misses + 1
   end
   let high = (tf - tr)/tclk
+  let next = tf + quarter
 
   * clkbuf edges, 20 to 80%, at the mid code
   let edge = 0
@@ -160,11 +171,15 @@ while code < codes
   set run_edge = "$&edge"
   set run_duty = "$&high"
   set run_misses = "$&misses"
+  set run_next = "$&next"
   set run_plot = $curplot
   setplot const
   destroy $run_plot
   let duty[code] = 100*$run_duty
   let failed = failed + $run_misses
+  if $run_misses = 0
+    let window = $run_next
+  end
   if code = 64
     let edge_worst = 1e12*$run_edge
   end
