@@ -82,6 +82,12 @@ c320 q320 0 52f
 c160 q160 0 150f
 c80 q80 0 40f
 
+* SOLVER
+* KLU gives the same results as Sparse in less time. Every op of the runs at
+* ss and ff needed gmin stepping, which starts over from zero, so the direct
+* attempt is skipped.
+.option klu noopiter
+
 .control
 set num_threads=1
 op
@@ -110,8 +116,9 @@ foreach duty 0.45 0.55
     end
     save v(ck_mux) v(ck_div) v(q640) v(q320) v(q160) v(q80)
     * Steps of 8 ps at most moved the shortest phase by 0.5 ps at ss against
-    * steps of 4 ps, and cost 40% fewer iterations.
-    tran 2p 46n 0 8p
+    * steps of 4 ps, and cost 40% fewer iterations. The run ends 1.2 ns after
+    * the last edge that the divider check reads (41.2 ns at ss and -40 C).
+    tran 2p 42.5n 0 8p
 
     * CK_MUX PHASES
     let shortest = 1
