@@ -80,6 +80,12 @@ cb320 q320b 0 52f
 cb160 q160b 0 150f
 cb80 q80b 0 40f
 
+* SOLVER
+* KLU gives the same results as Sparse in less time. Every op of the runs at
+* ss and ff needed gmin stepping, which starts over from zero, so the direct
+* attempt is skipped.
+.option klu noopiter
+
 .control
 set num_threads=1
 op
@@ -121,7 +127,8 @@ while tries < 24
   alterparam release_b = $&release_b
   reset
   save v(cka) v(ckb)
-  tran 10p 6.5n
+  * rise 7 of ckb, the last edge read, comes at 5.6 ns at ss
+  tran 10p 6n
   let higha = -1
   let lowb = -1
   let rise5a = -1
@@ -207,8 +214,9 @@ alterparam duty_b = $&duty_b
 alterparam release_a = $&release_a
 alterparam release_b = $&release_b
 reset
-save all
-tran 10p 48n
+save v(cka) v(ckb) v(q640a) v(q320a) v(q160a) v(q80a) v(q640b) v(q320b) v(q160b) v(q80b)
+* the fourth rise of q80, the last edge read, comes at 42.8 ns at ss
+tran 10p 44n
 
 * Each run must toggle every output at exactly its fraction. The second to
 * fourth rising edges after reset give two periods per output, each within
