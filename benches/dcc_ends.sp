@@ -116,7 +116,7 @@ foreach duty 0.45 0.55
     end
     save v(ck_mux) v(ck_div) v(q640) v(q320) v(q160) v(q80)
     * Steps of 8 ps at most moved the shortest phase by 0.5 ps at ss against
-    * steps of 4 ps, and cost 40% fewer iterations. The run ends 1.2 ns after
+    * steps of 4 ps, and cost 40% fewer iterations. The run ends 1.3 ns after
     * the last edge that the divider check reads (41.2 ns at ss and -40 C).
     tran 2p 42.5n 0 8p
 
