@@ -15,3 +15,7 @@ A DC sweep in ngspice starts each point from that first guess, not from the last
 - The replica deck (16 operating points of a static circuit) and the DCC curve (17 transients, each with its operating point) gained nothing from nodesets: 12.7 against 23.2 CPU s for the replica, 98.9 against 94.7 s for the curve, because a DCC code moves the starving bias too far for the nodesets of one code to help the next. They run as before.
 
 Nothing in the design changes. Decks that the sign-off runs as plain ngspice decks cannot include a file that their own run writes, so this applies to the command benches.
+
+## KLU and the bias core
+
+KLU and skipping the direct Newton attempt (`.option klu noopiter`) save 10 to 45 % in the decks whose operating points all end in gmin stepping (dcc_sweep, dcc_ends, div2, deemph, swing, ser and the lane transient), and every figure of those benches stayed the same at the corners where it was compared. They are not used where a wrong operating point would pass unseen. In the dcc bench a tt mismatch sample under KLU landed the bias core in its second operating point in 9 of 26 operating points (the start-up sense node at 0.73 V instead of 1.76 V, 19.6 mA of supply instead of 33.3 mA), and the DCC curve and replica decks of the model bench feed the loops with no row that would see it. Those keep Sparse and the default operating-point search. The lane transient runs with KLU because a core in that state would move its power and eye and part it from the model's pulses, which model_agreement holds. The second operating point is a fault of the bias core itself, not of the solver.
