@@ -355,7 +355,7 @@ def swept_pins(name, width, value, vdd):
 
 def dac_deck(header, netlist, vdd, codes):
     # Far-end DC level against each tap's code, the others at their codes,
-    # one DC sweep a tap (an op per code took 70 s against 12 s at tt).
+    # one DC sweep a tap.
     sweeps = []
     for index, tap in enumerate(TAPS):
         sweeps += [f"dc vx{tap} 0 31 1", "let levels = v(rx_p) - v(rx_n)", "let code = 0", "while code < 32",

@@ -299,3 +299,75 @@ runs where a fact could only be settled that way.
        codes from that run.
      - Row loop_failures at every corner (model bench); the lane prints
        the codes that its loops found.
+
+Review of the sign-off's time
+-----------------------------
+
+The whole sign-off was timed on this machine, and each heavy bench was
+taken apart with ngspice's own counts (rusage all) to see where its CPU
+goes. doc/cpu-budget.md has the tables and the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 25
+     - The sign-off does not fit its time: the .ci/run of 2990b41 took
+       2704 s on 8 cores, and its sign-off alone took 3232 s here (spec
+       1762 s, faults 1468 s), against the 30-minute aim and a 2-core
+       machine that would come near CI's two hours.
+     - serious
+     - Every operating point at ff ends in gmin stepping, so the DAC
+       sweeps start from nodesets of their own operating point, and the
+       decks where a wrong operating point would show in a row run with
+       KLU and without the direct Newton attempt. Trim searches became
+       one transient, windows end with their measures, and the long own
+       rows start first. Every code, corner, crossing, sample, case and
+       fault stays.
+     - The .ci/run of fd877d1: 1662 s in all, spec 1255 s, faults 351 s,
+       with every run's CPU in its log. The spec stage's sum (9,357 s
+       against 5,000 s) and its longest run (536 s against 400 s) are
+       still over their targets after three attempts, recorded in
+       doc/cpu-budget.md.
+   * - 26
+     - The lane's model part against its budget: the lane bench at ff
+       spent about 500 s on its model part (calibration curves, DAC
+       tables, two pulse runs, searches) before about 300 s of
+       transient, and the model bench repeats that work.
+     - serious
+     - The DAC sweeps start from nodesets, the first pulse run is biased
+       at each corner's trained codes, the pulse runs stop when the last
+       window closes, the lane runs only the nominal loop case, and its
+       transient runs with KLU.
+     - The lane and model benches print their CPU by stage. In the
+       .ci/run of fd877d1 the lane's model part took 210, 201 and 263 s
+       and its transient 218, 175 and 256 s at tt, ss and ff, against
+       150 s and 250 s.
+   * - 27
+     - The faults' share of the cores: signoff gives each of four faults
+       two cores, so the retime fault's three lane runs went two at a
+       time and the stage lasted two lane runs (1282 s in the CI of
+       2990b41, 1468 s here), and would last three with the layout
+       fault.
+     - serious
+     - The retime fault is aimed at the own row model_agreement_tt, one
+       lane run at tt. The specification's model_agreement still holds
+       every corner in the spec stage.
+     - The faults stage of the .ci/run of fd877d1 (351 s), where the
+       retime patch misses model_agreement_tt at tt.
+   * - 28
+     - The DCC curve's window ran past its transient: at ss the period
+       after the second ck_mux rise ends at 2.63 ns for code 0, and the
+       2.6 ns run cut it short without a failed measure, so the lowest
+       curve points were up to 0.54 % off.
+     - minor
+     - The curve runs to 2.8 ns and a window past the run fails the
+       bench. The dcc bench's first pass fails a window past its 2.6 ns
+       run (it ends by 2.58 ns at ss).
+     - The model and lane benches at ss; no code moved
+       (doc/notes/dcc-curve-window.md).

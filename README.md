@@ -14,19 +14,19 @@ The FFE taps have no back channel. Their codes come from the lane's own statisti
 
 ## Results
 
-All figures are from the schematic netlists (no block is drawn yet) and were made by the sign-off run of `.ci/run` on a clean clone of commit 4daed89 (`signoff run signoff/lane.toml`), unless a row says otherwise. That run's spec check ended FAIL on one own row, loop_failures at ss and ff, which signoff/pending now lists (see below); every other row that is not pending was met. doc/results.md holds every row of that run by corner. "Own" marks the project's own rows; the others are the specification's, some of which it sets at one corner only.
+All figures are from the schematic netlists (no block is drawn yet) and were made by the sign-off run of `.ci/run` on a clean clone of commit fd877d1 (`signoff run signoff/lane.toml`), unless a row says otherwise. That run ended SIGNOFF OPEN: every failing item is on signoff/pending, and every other row was met. doc/results.md holds every row of that run by corner. The whole `.ci/run` took 1662 s on this machine's 8 cores (doc/cpu-budget.md). "Own" marks the project's own rows; the others are the specification's, some of which it sets at one corner only.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | PRBS7 through the 15 dB cable, errors in 130 bits | 0 | 0 | 0 | 0 |
-| Far-end eye height, 0 V slicer, best phase (mV) | 171.3 | 160.9 | 172.4 | ≥ 40 at ss |
-| Far-end eye width at 0 V (UI) | 0.858 | 0.850 | 0.857 | ≥ 0.45 at ss |
-| Model's deterministic eye against the transistors (%) | 2.02 | 4.64 | 2.82 | ≤ 20 |
+| Far-end eye height, 0 V slicer, best phase (mV) | 171.5 | 160.9 | 172.5 | ≥ 40 at ss |
+| Far-end eye width at 0 V (UI) | 0.860 | 0.850 | 0.854 | ≥ 0.45 at ss |
+| Model's deterministic eye against the transistors (%) | 2.14 | 4.64 | 2.87 | ≤ 20 |
 | Statistical eye height at 1e-12, model estimate (mV) | 114.5 | 82.5 | 131.3 | ≥ 0 (own) |
 | Statistical eye width at 1e-12, model estimate (UI) | 0.656 | 0.555 | 0.700 | |
 | Eye width at 1e-12 over the 18 dB cable, model estimate (UI) | 0.562 | 0.403 | 0.644 | ≥ 0.3 (stretch) |
 | Lane power, clock buffers included (mW) | 58.33 | 50.76 | 67.40 | ≤ 140 at tt |
-| Lane supply ripple at the decap, 1 nH bond wires (mVpp) | 4.86 | 4.47 | 6.08 | ≤ 36 (own) |
+| Lane supply ripple at the decap, 1 nH bond wires (mVpp) | 4.87 | 4.47 | 6.08 | ≤ 36 (own) |
 | Launch swing into 100 ohm, taps off (mVppd) | | 585.7 | | ≥ 500 at ss |
 | De-emphasis at post code 31 (dB) | 12.01 | 11.98 | 12.04 | ≥ 9 |
 | Largest de-emphasis step (dB) | 0.503 | 0.496 | 0.508 | ≤ 1.2 |
@@ -64,7 +64,7 @@ The model states its assumptions in every report: 1 ps rms random jitter, 1 mV r
 
 ## Codes trained at each corner
 
-The lane and model benches find every code at run time, at their corner, and print them. In the run of 4daed89:
+The lane and model benches find every code at run time, at their corner, and print them. In the run of fd877d1:
 
 | Code | tt | ss | ff | Source |
 |---|---|---|---|---|

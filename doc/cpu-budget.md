@@ -1,61 +1,123 @@
 # CPU budget of the sign-off run
 
-The figures are from the `.ci/run` of commit e5cb939 on a clean clone with an empty HOME, on this machine's 8 cores. tools/bench_cpu.py printed the per-run times at the end of the CI log; "cpu" is the bench's own count of CPU seconds (lane and model, which run several ngspice jobs and the model), and "wall" is one single-thread ngspice run from its deck to the end of its log. wordport printed no CPU count in that run; it prints one now (7.5 CPU s in `signoff sim signoff/lane.toml wordport --corner tt`).
+The sign-off is limited by CPU. signoff runs up to eight simulations at a time on this machine's eight cores, one ngspice thread each, so the spec stage lasts about the sum of its runs over eight, plus the tail of whichever long run starts last. Each fault then gets max(1, cores // faults) cores for its own reruns.
+
+The figures below come from two whole runs on this machine, each with the machine otherwise idle:
+
+- **before**: `signoff run signoff/lane.toml` on commit 2990b41, started at 19:00 on 2026-12-21 (3232 s for lock, spec and faults).
+- **after**: `.ci/run` on a clean clone of commit fd877d1 with an empty HOME, started at 19:55 the same day (1662 s in all).
+
+Runs of the same bench moved by up to ±20 % from one run to the next with nothing changed (rl, which was not touched, took 129 s before and 71 s after), so a single bench's figure is good to about that. The before-and-after checks of single benches were therefore made side by side, both decks running at once.
 
 ## Whole run
 
-| Stage | Wall time |
-|---|---|
-| `.ci/run` in all | 2152 s (35.9 min) |
-| sign-off spec stage (every bench at every corner, in parallel) | 1012 s |
-| sign-off faults stage (three patched copies) | 1094 s |
-| packages, build, cable check and the 196 tests | the rest, about 45 s |
+| Stage | 2990b41 in CI (as recorded) | 2990b41 here | fd877d1 here | Target |
+|---|---|---|---|---|
+| Whole `.ci/run` | 2704 s | not run (the sign-off alone took 3232 s) | 1662 s | 1800 s or less |
+| Spec stage, wall | 1343 s | 1762 s | 1255 s | |
+| Spec stage, sum of runs (tools/bench_cpu.py) | 10,077 s | 13,120 s | 9,357 s | 5,000 s or less |
+| Longest single run | 797 s (lane at ff) | 1035 s (lane at ff) | 536 s (dcc_sweep at ff); lane at ff 519 s | 400 s or less |
+| Faults stage, wall | 1282 s | 1468 s | 351 s | 600 s or less |
 
-The aim for the whole run was 30 minutes. It is missed by about 6 minutes, and most of the faults stage is one entry: the retime fault reruns the lane bench at every corner (the ff lane alone takes 741 CPU s), because model_agreement is judged at all three.
+The whole run and the faults stage meet their targets. The sum of the spec stage and the longest run do not; the attempts and the best figures are below.
 
 ## Spec stage by bench
 
-| Bench | Runs | Seconds, sum of runs | Longest run |
+| Bench | Runs | Sum before | Sum after | Slowest run before | Slowest run after |
+|---|---|---|---|---|---|
+| dcc | 26 | 4099 | 3538 | 231 (tt, 55 %, sample 5) | 195 |
+| lane | 3 | 2348 | 1325 | 1035 (ff) | 519 |
+| dcc_sweep | 3 | 1967 | 1301 | 839 (ff) | 536 |
+| model | 3 | 1529 | 934 | 682 (ff) | 365 |
+| ser | 3 | 821 | 526 | 294 (ff) | 188 |
+| dcc_ends | 4 | 748 | 569 | 238 (ff) | 158 |
+| deemph | 3 | 422 | 213 | 247 (ff) | 123 |
+| div2 | 3 | 311 | 233 | 141 (ff) | 95 |
+| swing | 5 | 232 | 139 | 64 (ff) | 34 |
+| the other nine benches | 63 | 642 | 578 | | |
+| all | 116 | 13,120 | 9,357 | | |
+
+Seconds are the bench's own count of CPU seconds for the lane, model, logic and wordport commands, and the wall time of one single-thread ngspice run for the decks.
+
+## Where the time goes
+
+Operating points are the first cost. A DC solution of the lane's decks does not converge by Newton from ngspice's first guess at ff and −40 °C, and often not at tt (doc/notes/ff-operating-point.md). It ends in gmin stepping, about 1,600 iterations against about 2,000 for a 2.5 ns transient. With the kit's `ngbehavior=hsa` every `op` and every point of a DC sweep starts again from that first guess, so a loop over codes pays it at every code.
+
+| Bench | One step of its run | Operating point | Transient |
 |---|---|---|---|
-| dcc_sweep | 3 | 1611.5 | 762.6 (ff) |
-| lane | 3 | 1602.1 | 740.6 (ff) |
-| model | 3 | 920.9 | 408.4 (ff) |
-| ser | 3 | 659.1 | 234.2 (ff) |
-| dcc_ends | 4 | 521.1 | 190.6 (ff) |
-| deemph | 3 | 252.5 | 175.2 (ff) |
-| div2 | 3 | 231.9 | 97.1 (ff) |
-| swing | 5 | 200.9 | 76.1 (ff) |
-| clkrx | 12 | 133.7 | 13.3 |
-| drv_op | 4 | 58.7 | 36.5 (ff) |
-| rl | 3 | 47.5 | 33.4 (ff) |
-| bias_startup | 3 | 40.7 | 21.4 (ff) |
-| wordport | 1 | not printed | |
-| all | 47 | 6280.7 | |
+| dcc | a strobe: two 2.5 ns passes, each with its op, and a netlist reload (0.6 s) for the presets | 1,707 iterations at ff, 404 to 1,002 at tt | 586 points and 2,065 iterations a pass |
+| dcc_sweep | a code: one op and a window of up to 2.4 ns | 1,605 iterations at ff, 752 at tt, 361 at ss | 543 points and 1,916 iterations, 443 of the steps at the 5 ps cap |
+| lane, model | a DCC curve point: one op and 2.8 ns | as dcc_sweep | as dcc_sweep |
+| lane, model | a pulse run: 79 ns of the driver, tree and cable at 10 ps | one op | 60 to 100 CPU s |
+| lane | the lane: 87 ns of every block at 20 ps | one op | 175 to 256 CPU s |
+| ser | 56.5 ns of ser16to2 and the tree at 10 ps | about 3,000 iterations | 6,988 points, 5,650 of them at the cap |
+| dcc_ends | 42.5 ns of the tree and divider at 8 ps | 1,605 iterations | about 6,200 points |
 
-The spec stage's wall time (1012 s) is set by its longest runs, dcc_sweep and lane at ff, since the runs share the 8 cores.
+Start-up and the kit's models take 2.5 to 6 s a process. No bench settles for nanoseconds before its window except where the window needs it: the DCC measures start at the second rise of ck_mux, because the first period after the operating point differs from the steady state.
 
-## Room for the loops
+The lane and model benches print their CPU by stage. In the after run:
 
-The benches that the termination and DCC loops bring are planned to fit as follows; none of these figures is measured yet.
+| Stage (CPU s) | lane tt | lane ss | lane ff | model tt | model ss | model ff |
+|---|---|---|---|---|---|---|
+| replica | 2.7 | 7.5 | 11.9 | 3.3 | 8.9 | 17.0 |
+| DCC curve (17 points) | 63.9 | 66.7 | 118.1 | 78.4 | 75.4 | 108.8 |
+| loops in Icarus | 1.3 | 1.0 | 1.0 | 5.7 | 5.6 | 4.3 |
+| clock | 8.6 | 7.5 | 13.7 | 7.8 | 8.2 | 11.0 |
+| DAC tables | 33.2 | 23.6 | 30.3 | 32.5 | 20.1 | 23.5 |
+| pulses, 15 dB | 90.0 | 84.1 | 76.8 | 69.9 | 59.4 | 77.5 |
+| searches and eye | 10.2 | 10.2 | 11.0 | 11.1 | 9.0 | 11.2 |
+| model part | 209.9 | 200.7 | 262.7 | | | |
+| pulses and search, 18 dB | | | | 97.7 | 74.6 | 109.9 |
+| lane transient | 218.4 | 174.6 | 255.7 | | | |
+| all (cpu_s) | 429.3 | 376.3 | 519.4 | 307.5 | 262.3 | 364.6 |
 
-| Bench | Plan | Estimate |
-|---|---|---|
-| dcc trim search in transistors | one sample per run, per code an alterparam and reset with the detector preset, one strobe | about 2 CPU min a corner, 3 corners |
-| dcc_error_mismatch | the same search on fixed-seed samples | about 2 CPU min a sample |
-| termination loop | term_replica, the bench resistor and the StrongARM in the rl bench | under 1 CPU min a corner |
-| logic bench (Icarus, cocotb) | both loops around the model | seconds, no corner |
-| lane | the RTL loops in Icarus around the model | seconds on top of the present lane |
+## What was cut
 
-With ten mismatch samples these add about 40 CPU min to the 105 CPU min of the spec stage. On 8 cores that moves the spec stage's wall time little, because the longest runs stay dcc_sweep and lane at ff; the faults stage grows only if a new fault reruns the lane.
+- **lane and model** (benches/lane.py). The DAC sweeps start from nodesets of the circuit's own operating point (66 against 19 CPU s for the ff deck, side by side). The first pulse run is biased at each corner's trained codes, so the second pulse and DAC run is taken only if the search moves. The pulse runs stop when the post pulse's window closes (79 ns against 86 ns). The lane runs only the nominal loop case, because loop_failures is the model bench's row. The lane transient runs with KLU (457 against 235 CPU s at ff, side by side).
+- **dcc**. The first pass of a strobe runs on the circuit that the last strobe's reset left, so only the strobe pass reloads the netlist, and the run takes no operating point of its own (ff at 55 %: 196 against 180 CPU s, side by side).
+- **dcc_sweep, dcc_ends, div2, deemph, swing, ser**. KLU and no direct Newton attempt, since every operating point there ends in gmin stepping. dcc_sweep ends each code's window a quarter period after the previous code's fall, dcc_ends stops at 42.5 ns, and div2's runs end after the last edge they read. deemph and swing run their termination trim as one transient on the replica's own code lines, where each code's resistance matched its own operating point within 2 ppm at every corner.
+- **faults**. The retime fault is aimed at the own row model_agreement_tt, one lane run at tt. It ran the lane at every corner, two at a time.
+- **order**. The dcc_sweep and serializer rows come first among the own rows, so their long runs start before the short ones.
 
-## Run of 4daed89
+KLU stays out of the DCC curve, the replica deck and the dcc bench. Under KLU the bias core's operating point can land in its second state, and there no row would see it (doc/notes/ff-operating-point.md).
 
-The `.ci/run` of commit 4daed89 on a clean clone added the calibration benches. Its spec stage took 1470 s of wall time (1012 s in the run above): the dcc bench adds 26 trim searches (6 at the corners, 20 in the mismatch run), each two short transients at 13 strobes, and the model and lane benches add the replica and DCC curves and the RTL loops in Icarus. CPU seconds that the benches printed or took in that run:
+Every code, corner, crossing, mismatch sample, case and fault is kept, and no bench reads another's results.
 
-| Bench | Seconds |
-|---|---|
-| lane, tt / ss / ff | 443 / 457 / 612 |
-| model, tt / ss / ff | 333 / 512 / 717 |
-| logic (16 cases in Icarus) | 28 |
+## Figures before and after
 
-The whole run took 3294 s (54.9 min): spec 1470 s and faults 1762 s, where the retime fault reruns the lane at every corner. The dcc bench's 26 runs took 2516 s together, and tools/bench_cpu.py summed 10725 s over every run. The run is well over the 30-minute aim.
+Of the 203 row values of the two runs, all but these were the same to the last printed digit:
+
+| Row | Corner | Before | After | Cause |
+|---|---|---|---|---|
+| deemphasis_start (dB) | tt, ss, ff | 2.41613e-06, 7.96337e-07, −8.97144e-08 | 2.41612e-06, 7.96361e-07, −8.97265e-08 | the trim as one transient; zero within its noise |
+| eye_height (mV) | ss | 160.87 | 160.86 | KLU in the lane transient |
+| model_agreement (%) | tt, ff | 2.02, 2.82 | 2.14, 2.87 | the same |
+| supply_ripple (mVpp) | tt | 4.86 | 4.87 | the same |
+
+The lane's other printed figures moved as follows: the eye at tt from 171.29 mV and 0.858 UI to 171.50 mV and 0.860 UI, and at ff from 172.39 mV and 0.857 UI to 172.47 mV and 0.854 UI. That is below the lane's time-step error, which is of the order of a millivolt. Every code the benches found stayed the same, and so did every printed line of the dcc, dcc_sweep, dcc_ends, div2, ser and swing benches in the side-by-side checks. One bench fault was found on the way and fixed: the DCC curve's window ran past its transient at ss and moved the lowest curve points by up to 0.54 % (doc/notes/dcc-curve-window.md). No code moved.
+
+## Targets not met
+
+The sum of the spec stage (5,000 s) and the longest run (400 s) are missed after three attempts.
+
+| Attempt | What was done | Spec sum | Lane at ff | Longest run |
+|---|---|---|---|---|
+| 1 | DAC nodesets, the corner's first pulse bias, the shorter pulse runs and the lane's nominal loop case alone | | 628.5 CPU s (`signoff sim ... lane --corner ff`, machine shared) | |
+| 2 | KLU in the lane transient, and the decks' cuts above | 12,851 s (`.ci/run` of 97fa683, the machine shared with other runs for its first 17 minutes) | 671.2 s | 718 s (dcc_sweep at ff) |
+| 3 | the long own rows first, on an idle machine | 9,357 s (`.ci/run` of fd877d1) | 519.4 s | 536 s (dcc_sweep at ff) |
+
+The best figures are those of attempt 3. The sum is held up by the dcc bench. Its 26 runs (20 of them the mismatch row's samples) take 3,538 s. Each strobe needs two transients with their own operating points, and their 5 ps step is already 2.3 mV from a 1 ps run on a detector mean, so neither the step nor the passes can go. At tt, where 20 of the runs are, the transients are three quarters of the work. The other benches alone add up to 5,819 s. The longest runs are a lane at ff, whose model part (DCC curve, DAC tables, pulses) and 87 ns transient are both set by their accuracy, and dcc_sweep at ff, whose 128 operating points take about 45 % of it.
+
+What was tried and not kept:
+
+- Coarser time steps in every long transient. Each moved a figure past its printed digits: 20 ps pulses moved a pulse by 2 mV of 240 mV, 10 ps in the DCC curve moved a point by 0.13 %, 10 ps in the dcc bench moved a detector mean by 4 mV, 12.5 ps in ser moved a timing by 0.85 ps, and 2 ps in clkrx moved a duty error by 0.0017 %.
+- Stepping the DCC code within one transient in place of an operating point per code. After a step the duty settles with a time constant of about 1.2 ns and needs about 7 ns (ff, code 64 to 72), against 2.4 ns after an operating point.
+- Nodesets for the DCC curve (98.9 against 94.7 CPU s) and the replica deck (12.7 against 23.2 s), and logic-level nodesets for dcc_sweep (each held node makes an iteration about ten times costlier, and under KLU they fail). In a plain deck they would have to name every internal node, and a reset does not read an include file that the run wrote.
+- Other operating-point settings: gminfactor, itl1 and itl2, gminsteps, srcsteps, rshunt, a shunt conductance (which moved the retimer to another state), device bypass (which gave a wrong duty) and the transient operating point (which failed on the whole deck).
+- KLU in the DCC curve, the replica deck, the pulse runs and the dcc bench. It saved 1 to 26 % there with the same figures at the nominal corners, but in a dcc mismatch sample it landed the bias core in its second operating point.
+
+The dcc bench would gain most from a warm operating point for its strobe pass, which is the same circuit as its first pass with the detector preset. That needs every node of the netlist named in the deck, which a drawn block's extraction would change. It is left for the calibration repairs, which rework the bias core whose second operating point makes the choice of solver matter.
+
+## Faults stage
+
+Four faults share the eight cores, two each. In the after run the faults stage took 351 s: the retime fault's one lane at tt, the post-MSB fault's deemph at three corners, the start-up fault's bias_startup at three and the logic fault's logic bench. The layout fault will make it five faults with one core each, which leaves the retime fault's one lane run as the longest.

@@ -1,6 +1,6 @@
 # Operating points at ff and −40 °C
 
-At the ff corner every DC solution of a lane deck fell back to gmin stepping, and a DC sweep did so at every point. The DAC deck of the model bench took 66 CPU s at ff for three sweeps of 32 codes, against about 12 s at tt, and each operating point of the DCC curve and the dcc and dcc_sweep decks cost about as much as the 2.6 ns transient after it.
+At the ff corner every DC solution of a lane deck fell back to gmin stepping. The DAC deck's sweeps did so at all 96 of their points at ff and at 93 at tt, and took 66 CPU s at ff and 74 s at tt. Each operating point of the DCC curve and the dcc and dcc_sweep decks cost about as much as the 2.6 ns transient after it.
 
 ## Cause
 
@@ -10,7 +10,7 @@ A DC sweep in ngspice starts each point from that first guess, not from the last
 
 ## Fix
 
-- `cadcabledrive.spice.run_from_operating_point` runs the deck's netlist once with `op` and `wrnodev`, writes the node voltages as `.nodeset` lines and includes them in the real deck. Each DC point then starts near the operating point, and only the points where many nodes move (5 of 96 in the DAC deck) still need gmin stepping. The ff DAC deck went from 66 to 19 CPU s, plus about 7 s for the first run, and every far-end level stayed within 10 µV of the plain sweep.
+- `cadcabledrive.spice.run_from_operating_point` runs the deck's netlist once with `op` and `wrnodev`, writes the node voltages as `.nodeset` lines and includes them in the real deck. Each DC point then starts near the operating point, and only the points where many nodes move (5 of 96 in the DAC deck) still need gmin stepping. The ff DAC deck went from 66 to 19 CPU s and the tt deck from 74 to 32 s, plus about 7 s for the first run, and every far-end level at ff stayed within 10 µV of the plain sweep.
 - The channel's nodes (`xcable.*`, `tx_*`, `rx_*`) get no nodeset. With nodesets on them the operating point of the DAC deck moved the far-end difference by 0.9 mV (137.32 against 138.20 mV), where the plain run and one with reltol 1e-6 agreed to the last digit. The on-chip nodes alone give the plain result.
 - The replica deck (16 operating points of a static circuit) and the DCC curve (17 transients, each with its operating point) gained nothing from nodesets: 12.7 against 23.2 CPU s for the replica, 98.9 against 94.7 s for the curve, because a DCC code moves the starving bias too far for the nodesets of one code to help the next. They run as before.
 
@@ -18,4 +18,4 @@ Nothing in the design changes. Decks that the sign-off runs as plain ngspice dec
 
 ## KLU and the bias core
 
-KLU and skipping the direct Newton attempt (`.option klu noopiter`) save 10 to 45 % in the decks whose operating points all end in gmin stepping (dcc_sweep, dcc_ends, div2, deemph, swing, ser and the lane transient), and every figure of those benches stayed the same at the corners where it was compared. They are not used where a wrong operating point would pass unseen. In the dcc bench a tt mismatch sample under KLU landed the bias core in its second operating point in 9 of 26 operating points (the start-up sense node at 0.73 V instead of 1.76 V, 19.6 mA of supply instead of 33.3 mA), and the DCC curve and replica decks of the model bench feed the loops with no row that would see it. Those keep Sparse and the default operating-point search. The lane transient runs with KLU because a core in that state would move its power and eye and part it from the model's pulses, which model_agreement holds. The second operating point is a fault of the bias core itself, not of the solver.
+KLU and skipping the direct Newton attempt (`.option klu noopiter`) went into the decks whose operating points all end in gmin stepping (dcc_sweep, dcc_ends, div2, deemph, swing and ser), which with their shorter windows and one-transient trims took 15 to 46 % less CPU side by side with the old decks, and the lane transient took 235 against 457 CPU s at ff with KLU. The figures of those benches stayed the same at every corner where they were compared, except the lane's eye, which moved by 0.2 mV at most. They are not used where a wrong operating point would pass unseen. In the dcc bench a tt mismatch sample under KLU landed the bias core in its second operating point in 9 of 26 operating points (the start-up sense node at 0.73 V instead of 1.76 V, 19.6 mA of supply instead of 33.3 mA), and the DCC curve and replica decks of the model bench feed the loops with no row that would see it. Those keep Sparse and the default operating-point search. The lane transient runs with KLU because a core in that state would move its power and eye and part it from the model's pulses, which model_agreement holds. The second operating point is a fault of the bias core itself, not of the solver.
