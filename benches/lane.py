@@ -34,9 +34,8 @@ NOISE_RMS = 1e-3        # noise at the receiver, V
 FIRST_CODES = {"pre": 1, "main": 31, "post": 26}  # taps in the calibration decks: the codes trained at tt
 # The first pulse run is biased at the codes that the training ended on at each
 # corner on commit 2990b41 (the model bench at tt, ss and ff), and at FIRST_CODES
-# elsewhere. A search that
-# ends on other codes takes the pulses again at its own, so these decide only
-# whether that second run is needed.
+# elsewhere. A search that ends on other codes takes the pulses again at its
+# own, so these decide only whether that second run is needed.
 FIRST_BIAS = {"tt": FIRST_CODES, "ss": {"pre": 1, "main": 31, "post": 27}, "ff": {"pre": 2, "main": 31, "post": 26}}
 
 # PULSE PLAN
