@@ -7,7 +7,7 @@ The figures below come from two whole runs on this machine, each with the machin
 - **before**: `signoff run signoff/lane.toml` on commit 2990b41, started at 19:00 on 2026-12-21 (3232 s for lock, spec and faults).
 - **after**: `.ci/run` on a clean clone of commit fd877d1 with an empty HOME, started at 19:55 the same day (1662 s in all).
 
-Runs of the same bench moved by up to ±20 % from one run to the next with nothing changed (rl, which was not touched, took 129 s before and 71 s after), so a single bench's figure is good to about that. The before-and-after checks of single benches were therefore made side by side, both decks running at once.
+Benches that were not touched moved between −45 % and +18 % from one run to the other (rl took 129 s before and 71 s after, bias_startup 46 s and 47 s), so a single bench's figure says little on its own. The before-and-after checks of single benches were therefore made side by side, both decks running at once.
 
 ## Whole run
 
