@@ -23,12 +23,14 @@ module replay_tb;
 
 `ifdef TERM
     logic [3:0] term_code;
+    logic term_half;
 
+    // the replica's code in half codes
     term_loop loop (
         .ck(ck), .rst(rst), .start(start), .override(1'b0), .timeout(8'd64), .q(q),
-        .strobe(strobe), .swap(swap), .code(term_code), .done(done), .fail(fail)
+        .strobe(strobe), .swap(swap), .code(term_code), .half(term_half), .done(done), .fail(fail)
     );
-    assign code = {3'b000, term_code};
+    assign code = {2'b00, term_code, term_half};
 `else
     dcc_loop loop (
         .ck(ck), .rst(rst), .start(start), .override(1'b0), .timeout(8'd64), .q(q),

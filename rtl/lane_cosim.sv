@@ -44,6 +44,7 @@ module lane_cosim #(
         .tap_main(tap_main),
         .tap_post(tap_post),
         .term_code(term_code),
+        .term_half(),
         .dcc_code(dcc_code),
         .term_q(1'b0),
         .term_strobe(),

@@ -29,6 +29,7 @@ module lane_logic #(
     output logic [4:0]  tap_main,
     output logic [4:0]  tap_post,
     output logic [3:0]  term_code,
+    output logic        term_half,      // replica half leg, low outside the loop's searches
     output logic [6:0]  dcc_code,
 
     // COMPARATORS
@@ -71,6 +72,7 @@ module lane_logic #(
 
     logic term_start;
     logic [3:0] term_loop_code;
+    logic term_loop_half;
     logic term_done;
     logic term_fail;
     logic dcc_start;
@@ -167,6 +169,7 @@ module lane_logic #(
         .strobe(term_strobe),
         .swap(term_swap),
         .code(term_loop_code),
+        .half(term_loop_half),
         .done(term_done),
         .fail(term_fail)
     );
@@ -204,6 +207,7 @@ module lane_logic #(
     assign tap_main = ready ? tap_main_written : tap_main_active;
     assign tap_post = ready ? tap_post_written : tap_post_active;
     assign term_code = term_override ? term_written : term_loop_code;
+    assign term_half = !term_override && term_loop_half;
     assign dcc_code = dcc_override ? dcc_written : dcc_loop_code;
 
     // PATTERN GENERATORS

@@ -1,4 +1,4 @@
-// Termination loop that sets the replica's leg code against REXT.
+// Termination loop that sets the leg code from two replica searches against REXT.
 `timescale 1ns / 1ps
 
 module term_loop #(
@@ -13,16 +13,16 @@ module term_loop #(
     input  logic       q,                       // StrongARM SR output, asynchronous
     output logic       strobe,                  // StrongARM clock
     output logic       swap,                    // StrongARM inputs exchanged
-    output logic [3:0] code,
+    output logic [3:0] code,                    // termination and replica legs
+    output logic       half,                    // replica half leg
     output logic       done,
     output logic       fail
 );
 
-    localparam logic [2:0] IDLE = 3'd0;
-    localparam logic [2:0] END_LOW = 3'd1;
-    localparam logic [2:0] END_HIGH = 3'd2;
-    localparam logic [2:0] SAR_STRAIGHT = 3'd3;
-    localparam logic [2:0] SAR_SWAPPED = 3'd4;
+    localparam logic [1:0] IDLE = 2'd0;
+    localparam logic [1:0] ENDS = 2'd1;
+    localparam logic [1:0] STRAIGHT = 2'd2;
+    localparam logic [1:0] SWAPPED = 2'd3;
 
     localparam logic [3:0] MID = 4'd8;
     localparam int PHASE_WIDTH = $clog2(STROBE_INTERVAL);
@@ -35,18 +35,26 @@ module term_loop #(
     logic decide;
     logic up;
 
-    logic [2:0] state;
-    logic [3:0] bit_mask;                       // SAR bit on trial
+    logic [1:0] state;
+    logic [1:0] end_step;                       // code 0 straight, swapped, code 15 straight, swapped
+    logic [4:0] trial;                          // {code, half}, the replica in half codes
+    logic [4:0] bit_mask;                       // SAR bit on trial
+    logic [4:0] straight_result;
     logic [7:0] count;                          // decisions since start
-    logic first_up;                             // decision with swap = 0
 
-    logic [2:0] next_state;
-    logic [3:0] next_code;
-    logic [3:0] next_mask;
+    logic [1:0] next_state;
+    logic [1:0] next_end_step;
+    logic [4:0] next_trial;
+    logic [4:0] next_mask;
     logic next_swap;
     logic next_done;
     logic next_fail;
-    logic [3:0] kept;
+    logic [4:0] kept;
+    logic [6:0] centre_sum;
+    logic [3:0] nearest;
+
+    assign code = trial[4:1];
+    assign half = trial[0];
 
     // SYNCHRONISER
     always_ff @(posedge ck or posedge rst)
@@ -72,51 +80,60 @@ module term_loop #(
             strobe <= phase == PHASE_STROBE;
         end
 
+    // CENTRE OF THE TWO FLIP CODES
+    // Each search ends on the last half code that decided up, one at -offset and one at
+    // +offset. Their mean, plus half a step, estimates the replica's crossing in half
+    // codes, and the nearest termination code is that over two. A centre that falls
+    // exactly between two codes takes the lower code.
+    assign centre_sum = 7'(straight_result) + 7'(kept) + 7'd2;
+    assign nearest = centre_sum > 7'd63 ? 4'd15 : centre_sum[5:2];
+
     // NEXT STEP
     always_comb begin
         next_state = state;
-        next_code = code;
+        next_end_step = end_step;
+        next_trial = trial;
         next_mask = bit_mask;
-        next_swap = 1'b0;
+        next_swap = swap;
         next_done = 1'b0;
         next_fail = 1'b0;
-        kept = up ? code : code & ~bit_mask;
+        kept = up ? trial : trial & ~bit_mask;
 
         case (state)
-            END_LOW:
-                if (up) begin
-                    next_state = END_HIGH;
-                    next_code = 4'd15;
-                end else
+            // code 0 must decide up and code 15 with the half leg down, in both orientations
+            ENDS: begin
+                if (up != (end_step < 2'd2))
                     next_fail = 1'b1;
-
-            END_HIGH:
-                if (!up) begin
-                    next_state = SAR_STRAIGHT;
-                    next_code = 4'd8;
-                    next_mask = 4'd8;
-                end else
-                    next_fail = 1'b1;
-
-            SAR_STRAIGHT: begin
-                next_state = SAR_SWAPPED;
-                next_swap = 1'b1;
+                next_end_step = end_step + 2'd1;
+                next_swap = !swap;
+                if (end_step == 2'd1)
+                    next_trial = 5'd31;
+                else if (end_step == 2'd3) begin
+                    next_state = STRAIGHT;
+                    next_trial = 5'd16;
+                    next_mask = 5'd16;
+                end
             end
 
-            SAR_SWAPPED:
-                if (up != first_up) begin
-                    // tie: the replica is within the comparator's offset of REXT
+            STRAIGHT:
+                if (bit_mask == 5'd1) begin
+                    next_state = SWAPPED;
+                    next_trial = 5'd16;
+                    next_mask = 5'd16;
+                    next_swap = 1'b1;
+                end else begin
+                    next_trial = kept | (bit_mask >> 1);
+                    next_mask = bit_mask >> 1;
+                end
+
+            SWAPPED:
+                if (bit_mask == 5'd1) begin
                     next_state = IDLE;
-                    next_done = 1'b1;
-                end else if (bit_mask == 4'd1) begin
-                    // The replica carries an extra half leg, so the smallest
-                    // code that decided down is the nearest to REXT.
-                    next_state = IDLE;
-                    next_code = kept == 4'd15 ? 4'd15 : kept + 4'd1;
+                    next_trial = {nearest, 1'b0};
+                    next_swap = 1'b0;
                     next_done = 1'b1;
                 end else begin
-                    next_state = SAR_STRAIGHT;
-                    next_code = kept | (bit_mask >> 1);
+                    next_trial = kept | (bit_mask >> 1);
                     next_mask = bit_mask >> 1;
                 end
 
@@ -129,13 +146,16 @@ module term_loop #(
     end
 
     // STATE
+    // An override that stops an unfinished run leaves the loop as a time-out does,
+    // so clearing it never leaves a trial code on the termination.
     always_ff @(posedge ck or posedge rst)
         if (rst) begin
             state <= IDLE;
-            code <= CODE_RESET;
-            bit_mask <= 4'd0;
+            end_step <= 2'd0;
+            trial <= {CODE_RESET, 1'b0};
+            bit_mask <= 5'd0;
+            straight_result <= 5'd0;
             count <= 8'd0;
-            first_up <= 1'b0;
             swap <= 1'b0;
             done <= 1'b0;
             fail <= 1'b0;
@@ -144,31 +164,39 @@ module term_loop #(
             swap <= 1'b0;
             done <= 1'b0;
             fail <= 1'b0;
-            if (override)
+            end_step <= 2'd0;
+            if (override) begin
                 state <= IDLE;
-            else if (timeout == 8'd0) begin
+                if (state != IDLE)
+                    trial <= {MID, 1'b0};
+            end else if (timeout == 8'd0) begin
                 state <= IDLE;
-                code <= MID;
+                trial <= {MID, 1'b0};
                 fail <= 1'b1;
             end else begin
-                state <= END_LOW;
-                code <= 4'd0;
+                state <= ENDS;
+                trial <= 5'd0;
             end
         end else if (override) begin
-            state <= IDLE;
-            swap <= 1'b0;
+            if (state != IDLE) begin
+                state <= IDLE;
+                trial <= {MID, 1'b0};
+                swap <= 1'b0;
+                fail <= 1'b1;
+            end
         end else if (decide) begin
             count <= count + 8'd1;
-            if (state == SAR_STRAIGHT)
-                first_up <= up;
+            if (state == STRAIGHT && bit_mask == 5'd1)
+                straight_result <= kept;
             if (next_fail) begin
                 state <= IDLE;
-                code <= MID;
+                trial <= {MID, 1'b0};
                 swap <= 1'b0;
                 fail <= 1'b1;
             end else begin
                 state <= next_state;
-                code <= next_code;
+                end_step <= next_end_step;
+                trial <= next_trial;
                 bit_mask <= next_mask;
                 swap <= next_swap;
                 done <= next_done;

@@ -1,4 +1,4 @@
-.subckt term_replica code0 code1 code2 code3 swap iref rext outp outn vdd vss
+.subckt term_replica code0 code1 code2 code3 half swap iref rext outp outn vdd vss
 
 * CODE INVERTERS
 * as in term, each drives at most 56 um of switch gate
@@ -10,6 +10,8 @@ xi2p code2b code2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xi2n code2b code2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi3p code3b code3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi3n code3b code3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xihp halfb half vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xihn halfb half vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * REPLICA LEGS
 * Every leg is ten of term's units in series and its switch a tenth of term's 70 um,
@@ -25,8 +27,9 @@ xf7 f6 f7 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23 mult=23
 xf8 f7 f8 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23 mult=23
 xf9 f8 f9 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23 mult=23
 xf10 f9 vrep vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=23 mult=23
-* half leg, always on, so the first code at or below REXT is the one nearest it
-xh1 vdd h1 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+* half leg, switched by half, so the loop compares on steps of half a termination code
+* 20 units in series and half a unit leg's switch, so its switch share is a unit leg's
+xh1 vrep h1 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
 xh2 h1 h2 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
 xh3 h2 h3 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
 xh4 h3 h4 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
@@ -45,7 +48,8 @@ xh16 h15 h16 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
 xh17 h16 h17 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
 xh18 h17 h18 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
 xh19 h18 h19 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
-xh20 h19 vrep vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xh20 h19 sh vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
+xsh sh halfb vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58 m=1 mult=1
 * code0, 1 leg
 xg0_1 vrep g0_1 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
 xg0_2 g0_1 g0_2 vss sky130_fd_pr__res_high_po w=1.41 l=5.5 m=1 mult=1
