@@ -184,8 +184,9 @@ DETECTOR = {"r1": 1998.0, "c1": 4.30e-12, "r2": 19970.0, "c2": 0.40e-12}  # duty
 
 
 def replica_deck(header, netlist, vdd, codes):
-    # The replica and REXT against the term code, and the real termination
-    # beside it, each side held 0.3 V below the supply.
+    # The replica and REXT against the replica's half code, rep0 being the half
+    # leg, and the real termination beside it at the code above, each side held
+    # 0.3 V below the supply. REXT is an off-chip pin behind a pad.
     return f"""* cadcabledrive termination replica and termination against the code
 {includes(header, netlist)}
 .include {ROOT / 'spice' / 'term_replica.spice'}
@@ -198,18 +199,19 @@ vhigh high_src 0 {vdd}
 {chr(10).join(f"xb{tap}_{side} b{tap}_{side} {tap}_{side} vdd 0 retime_buf" for tap in TAPS for side in "eo")}
 {DRIVER}
 rload tx_p tx_n 100
-{pins("rep", 4, 0, vdd)}
+{pins("rep", 5, 0, vdd)}
 {pins("swap", 1, 0, vdd)}
-rext vdd rext {REXT_OHM}
-xreplica {bus("rep", 4)} swap0 iref rext outp outn vdd 0 term_replica
+rext vdd rext_pin {REXT_OHM}
+xpadrext rext rext_pin vdd 0 pad
+xreplica rep1 rep2 rep3 rep4 rep0 swap0 iref rext outp outn vdd 0 term_replica
 vrp rp 0 {vdd - 0.3}
 vrn rn 0 {vdd - 0.3}
-xterm rp rn {bus("rep", 4)} vdd 0 term
+xterm rp rn rep1 rep2 rep3 rep4 vdd 0 term
 .control
 set num_threads=1
 let code = 0
-while code < 16
-{set_code("rep", 4, "code", vdd)}
+while code < {loops.REPLICA_CODES}
+{set_code("rep", 5, "code", vdd)}
   op
   let difference = v(outp) - v(outn)
   let ohm = 0.3 / abs(i(vrp))
@@ -224,12 +226,13 @@ quit
 
 
 def measure_replica(bench, codes):
+    """vrep - vext at every half code, and the side resistance at every termination code."""
     log = spice.run(bench.run_dir, "replica", replica_deck(bench.header, bench.netlist, bench.vdd, codes))
     rows = spice.echoed(log, "replica", 3)
-    if sorted(int(row[0]) for row in rows) != list(range(16)):
-        raise SystemExit("lane: the replica deck did not report every code")
+    if [int(row[0]) for row in rows] != list(range(loops.REPLICA_CODES)):
+        raise SystemExit("lane: the replica deck did not report every half code")
     replica = [[int(code), difference] for code, difference, _ in rows]
-    term = [[int(code), ohm] for code, _, ohm in rows]
+    term = [[int(code) // 2, ohm] for code, _, ohm in rows if int(code) % 2 == 0]
     return replica, term
 
 

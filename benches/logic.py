@@ -16,14 +16,18 @@ from cocotb_tools.runner import get_results, get_runner  # noqa: E402
 from cadcabledrive import loops  # noqa: E402
 from cadcabledrive.spice import cpu_seconds  # noqa: E402
 
-CURVES = ROOT / "tests" / "cases" / "logic_curves_tt.json"
+# The tt curves carry every case. The ss and ff curves, whose nearest termination codes
+# are far from the mid code, carry the closed loops.
+CURVES = {corner: ROOT / "tests" / "cases" / f"logic_curves_{corner}.json" for corner in ("tt", "ss", "ff")}
 BUILD = ROOT / "build" / "logic"
 
 # Bias settle is cut from 256 to 16 cycles to keep each case short. The loops do not depend on it.
 BIAS_SETTLE = 16
 PARAMETERS = {"BIAS_SETTLE": BIAS_SETTLE, "CTRL_RESET": 0x05}  # PRBS7 running from reset
 
-CLOSED_LOOP_CASES = ["nominal", "duty_45", "duty_55", "offset_plus_15mv", "offset_minus_15mv"]
+CLOSED_LOOP_CASES = ["nominal", "duty_45", "duty_55", "offset_plus_15mv", "offset_minus_15mv",
+                     "offset_plus_10mv", "offset_minus_10mv", "offset_11mv_sink_2mv",
+                     "offset_minus_11mv_sink_minus_2mv", "offset_8mv_sink_4mv"]
 CASES = CLOSED_LOOP_CASES + [
     "duty_53",
     "dcc_stuck0",
@@ -31,8 +35,14 @@ CASES = CLOSED_LOOP_CASES + [
     "term_stuck0",
     "term_stuck1",
     "dcc_stuck_after_check",
+    "dcc_stuck0_after_ready",
+    "dcc_stuck1_after_ready",
     "open_rext",
+    "term_timeout",
+    "timeout_zero",
     "override_during_loop",
+    "override_stranded_dcc",
+    "override_stranded_term",
     "restart_training",
     "reset_during_training",
     "reset_unknowns",
@@ -103,23 +113,28 @@ def summary(result):
 
 
 def main():
-    results = run_cases(CURVES, CASES, BUILD)
+    results = {}
+    for corner, path in CURVES.items():
+        cases = CASES if corner == "tt" else CLOSED_LOOP_CASES
+        for case, result in run_cases(path, cases, BUILD / corner).items():
+            results[f"{case} on {corner}"] = result
     ran = sum(result["ran"] for result in results.values())
     failures = sum(not result["passed"] for result in results.values())
 
     print(f"failures = {failures}")
-    unknowns = results["reset_unknowns"].get("unknown_bits")
+    unknowns = results["reset_unknowns on tt"].get("unknown_bits")
     if isinstance(unknowns, int):
         print(f"reset_unknowns = {unknowns}")
     else:
-        print("reset_unknowns not measured: " + results["reset_unknowns"]["note"])
+        print("reset_unknowns not measured: " + results["reset_unknowns on tt"]["note"])
     print(f"cases = {len(results)}")
     for case, result in results.items():
         print(f"  {case}: {summary(result)}")
-    try:
-        print(f"curves: {CURVES.relative_to(ROOT)}, {loops.load_curves(CURVES).source}")
-    except loops.CurvesError as error:
-        print(f"curves: {error}")
+    for corner, path in CURVES.items():
+        try:
+            print(f"curves on {corner}: {path.relative_to(ROOT)}, {loops.load_curves(path).source}")
+        except loops.CurvesError as error:
+            print(f"curves on {corner}: {error}")
     # this process and the Icarus runs it waited for
     print(f"cpu_s = {cpu_seconds():.1f}")
     if not ran:

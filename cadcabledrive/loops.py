@@ -9,6 +9,7 @@ from scipy.linalg import expm
 
 DCC_CODES = 128
 TERM_CODES = 16
+REPLICA_CODES = 32  # half codes, {code, half}
 DCC_MID = 64
 TERM_MID = 8
 OPEN_REXT_V = 1.2  # vrep - vext with REXT open, vext near 0 V
@@ -53,12 +54,12 @@ def _pairs(data, key, codes, where):
     return tuple(found_codes), tuple(values)
 
 
-def _table(data, key, where):
-    """A value for every termination code 0 to 15."""
-    codes, values = _pairs(data, key, TERM_CODES, where)
-    if codes != tuple(range(TERM_CODES)):
-        missing = sorted(set(range(TERM_CODES)) - set(codes))
-        raise CurvesError(f"{where}: '{key}' needs every code 0 to {TERM_CODES - 1}, missing {missing}")
+def _table(data, key, where, codes=TERM_CODES):
+    """A value for every code 0 to codes - 1."""
+    found, values = _pairs(data, key, codes, where)
+    if found != tuple(range(codes)):
+        missing = sorted(set(range(codes)) - set(found))
+        raise CurvesError(f"{where}: '{key}' needs every code 0 to {codes - 1}, missing {missing}")
     return values
 
 
@@ -72,7 +73,7 @@ class Curves:
     c1: float
     r2: float
     c2: float
-    replica_v: tuple  # vrep - vext by termination code
+    replica_v: tuple  # vrep - vext by replica half code
     term_ohm: tuple
     source: str
 
@@ -86,13 +87,16 @@ class Curves:
     def ideal_dcc_code(self, duty_in):
         return min(range(DCC_CODES), key=lambda code: abs(self.duty(code, duty_in) - 50.0))
 
-    def term_difference(self, code, swap, open_rext=False):
-        """inp - inn of the termination comparator."""
-        difference = OPEN_REXT_V if open_rext else self.replica_v[code]
+    def term_difference(self, half_code, swap, open_rext=False, sink_error=0.0):
+        """inp - inn of the termination comparator; sink_error adds to vrep - vext and is not swapped away."""
+        difference = OPEN_REXT_V if open_rext else self.replica_v[half_code] + sink_error
         return -difference if swap else difference
 
     def resistance(self, code):
         return self.term_ohm[code]
+
+    def nearest_term_code(self):
+        return min(range(TERM_CODES), key=lambda code: abs(self.term_ohm[code] - 50.0))
 
 
 def load_curves(path):
@@ -142,7 +146,7 @@ def load_curves(path):
     return Curves(vdd=_number(data["vdd"], f"{path}: vdd", positive=True),
                   dcc_codes=dcc_codes, dcc_duty_pct=dcc_duty,
                   clkrx_error_pct=_number(data["clkrx_error_pct"], f"{path}: clkrx_error_pct"),
-                  replica_v=_table(data, "replica", path), term_ohm=term_ohm, source=source, **parts)
+                  replica_v=_table(data, "replica", path, REPLICA_CODES), term_ohm=term_ohm, source=source, **parts)
 
 
 # DETECTOR
@@ -246,12 +250,17 @@ class DccPlant:
 
 
 class TermPlant:
-    """Replica, REXT and StrongARM of the termination loop, static at each code."""
+    """Replica, REXT and StrongARM of the termination loop, static at each half code.
 
-    def __init__(self, curves, comparator, open_rext=False):
+    sink_error is the replica's sink against REXT's, as a difference of drops.
+    """
+
+    def __init__(self, curves, comparator, open_rext=False, sink_error=0.0):
         self.curves = curves
         self.comparator = comparator
         self.open_rext = open_rext
+        self.sink_error = sink_error
 
-    def strobe(self, code, swap):
-        return self.comparator.decide(self.curves.term_difference(code, swap, self.open_rext))
+    def strobe(self, half_code, swap):
+        difference = self.curves.term_difference(half_code, swap, self.open_rext, self.sink_error)
+        return self.comparator.decide(difference)

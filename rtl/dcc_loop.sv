@@ -24,6 +24,7 @@ module dcc_loop #(
     localparam logic [2:0] TRACK = 3'd4;
 
     localparam logic [6:0] MID = 7'd64;
+    localparam logic [7:0] TRACK_RANGE = 8'd8;  // codes either side of the code at done
     localparam int PHASE_WIDTH = $clog2(STROBE_INTERVAL);
     localparam logic [PHASE_WIDTH-1:0] PHASE_STROBE = PHASE_WIDTH'(STROBE_INTERVAL - 4);
     localparam logic [PHASE_WIDTH-1:0] PHASE_DECIDE = PHASE_WIDTH'(STROBE_INTERVAL - 1);
@@ -41,6 +42,8 @@ module dcc_loop #(
     logic pending_up;
     logic moved;
     logic moved_up;
+    logic [6:0] done_code;
+    logic running;                              // a run that has not reached done
 
     logic [2:0] next_state;
     logic [6:0] next_code;
@@ -51,6 +54,7 @@ module dcc_loop #(
     logic next_moved_up;
     logic next_done;
     logic next_fail;
+    logic escaped;                              // tracking left its range after done
     logic [6:0] kept;
 
     // SYNCHRONISER
@@ -66,6 +70,7 @@ module dcc_loop #(
     assign active = state != IDLE && !override;
     assign decide = active && phase == PHASE_DECIDE;
     assign up = !q_sync[1];
+    assign running = state != IDLE && !(state == TRACK && done);
 
     always_ff @(posedge ck or posedge rst)
         if (rst) begin
@@ -90,6 +95,7 @@ module dcc_loop #(
         next_moved_up = moved_up;
         next_done = done;
         next_fail = 1'b0;
+        escaped = 1'b0;
         kept = up ? code : code & ~bit_mask;
 
         case (state)
@@ -128,6 +134,12 @@ module dcc_loop #(
                     next_moved_up = up;
                     if (moved && moved_up != up)
                         next_done = 1'b1;
+                    // After done the code may track within TRACK_RANGE of the code at
+                    // done and never onto an end code, where a stuck comparator would drive it.
+                    if (done && ({1'b0, next_code} > {1'b0, done_code} + TRACK_RANGE
+                                 || {1'b0, next_code} + TRACK_RANGE < {1'b0, done_code}
+                                 || next_code == 7'd0 || next_code == 7'd127))
+                        escaped = 1'b1;
                 end else begin
                     if (pending)
                         next_done = 1'b1;
@@ -154,6 +166,7 @@ module dcc_loop #(
             pending_up <= 1'b0;
             moved <= 1'b0;
             moved_up <= 1'b0;
+            done_code <= CODE_RESET;
             done <= 1'b0;
             fail <= 1'b0;
         end else if (start) begin
@@ -162,9 +175,11 @@ module dcc_loop #(
             moved <= 1'b0;
             done <= 1'b0;
             fail <= 1'b0;
-            if (override)
+            if (override) begin
                 state <= IDLE;
-            else if (timeout == 8'd0) begin
+                if (running)
+                    code <= MID;
+            end else if (timeout == 8'd0) begin
                 state <= IDLE;
                 code <= MID;
                 fail <= 1'b1;
@@ -173,10 +188,14 @@ module dcc_loop #(
                 code <= 7'd0;
             end
         end else if (override) begin
-            // A run in progress stops, but a done loop only pauses its tracking.
+            // A done loop only pauses its tracking. A run in progress stops as at a
+            // time-out, so clearing the override never leaves a trial code on the clock.
             pending <= 1'b0;
-            if (!(state == TRACK && done))
+            if (running) begin
                 state <= IDLE;
+                code <= MID;
+                fail <= 1'b1;
+            end
         end else if (decide) begin
             if (!done)
                 count <= count + 8'd1;
@@ -184,7 +203,14 @@ module dcc_loop #(
                 state <= IDLE;
                 code <= MID;
                 fail <= 1'b1;
+            end else if (escaped) begin
+                state <= IDLE;
+                code <= done_code;
+                done <= 1'b0;
+                fail <= 1'b1;
             end else begin
+                if (next_done && !done)
+                    done_code <= next_code;
                 state <= next_state;
                 code <= next_code;
                 bit_mask <= next_mask;

@@ -44,10 +44,11 @@ TRACK_CYCLES = 64  # eight DCC strobes of tracking after ready
 END_CHECK_EDGES = 4  # strobe to fail bit, two synchroniser stages and the code register
 SETTLE_EDGES = 5  # code held before a strobe, for the detector and the replica
 
-OUTPUTS = ["rdata", "w", "tap_pre", "tap_main", "tap_post", "term_code", "dcc_code",
+OUTPUTS = ["rdata", "w", "tap_pre", "tap_main", "tap_post", "term_code", "term_half", "dcc_code",
            "term_strobe", "term_swap", "dcc_strobe", "status"]
 RESET_VALUES = {"rdata": 0, "w": 0, "tap_pre": 0, "tap_main": 31, "tap_post": 0, "term_code": TERM_MID,
-                "dcc_code": DCC_MID, "term_strobe": 0, "term_swap": 0, "dcc_strobe": 0, "status": 0}
+                "term_half": 0, "dcc_code": DCC_MID, "term_strobe": 0, "term_swap": 0, "dcc_strobe": 0,
+                "status": 0}
 
 
 def level(signal):
@@ -66,11 +67,13 @@ def now_ns():
 class Analog:
     """DCC and termination plants behind the two StrongARMs, driven by lane_logic's outputs."""
 
-    def __init__(self, dut, curves, duty_in=50.0, dcc=None, term=None, open_rext=False):
+    def __init__(self, dut, curves, duty_in=50.0, dcc=None, term=None, open_rext=False, sink_error=0.0):
         self.dut = dut
         self.dcc = loops.DccPlant(curves, duty_in, dcc or Comparator(noise=SMALL_NOISE, seed=DCC_SEED))
-        self.term = loops.TermPlant(curves, term or Comparator(noise=SMALL_NOISE, seed=TERM_SEED), open_rext)
-        self.decisions = {"dcc": [], "term": []}  # (ns, code, swap, q, detector lag in V)
+        self.term = loops.TermPlant(curves, term or Comparator(noise=SMALL_NOISE, seed=TERM_SEED), open_rext,
+                                    sink_error)
+        # (ns, code, swap, q, detector lag in V); the termination's code is the replica's half code
+        self.decisions = {"dcc": [], "term": []}
 
     async def drive(self, signal, q):
         await Timer(Q_DELAY_NS, unit="ns")
@@ -80,7 +83,7 @@ class Analog:
         dut = self.dut
         dut.dcc_q.value = 0
         dut.term_q.value = 0
-        watched = (dut.dcc_code, dut.dcc_strobe, dut.term_code, dut.term_strobe, dut.term_swap)
+        watched = (dut.dcc_code, dut.dcc_strobe, dut.term_code, dut.term_half, dut.term_strobe, dut.term_swap)
         strobes = {"dcc": level(dut.dcc_strobe) or 0, "term": level(dut.term_strobe) or 0}
         while True:
             await First(*(signal.value_change for signal in watched))
@@ -101,10 +104,11 @@ class Analog:
 
             term_strobe = level(dut.term_strobe) or 0
             if term_strobe and not strobes["term"]:
-                code, swap = level(dut.term_code), level(dut.term_swap)
-                if code is None or swap is None:
-                    raise AssertionError(f"term_code {dut.term_code.value} or term_swap {dut.term_swap.value} "
-                                         f"unknown at a strobe, {now_ns():.1f} ns")
+                code, half, swap = level(dut.term_code), level(dut.term_half), level(dut.term_swap)
+                if code is None or half is None or swap is None:
+                    raise AssertionError(f"term_code {dut.term_code.value}, term_half {dut.term_half.value} or "
+                                         f"term_swap {dut.term_swap.value} unknown at a strobe, {now_ns():.1f} ns")
+                code = 2 * code + half
                 q = self.term.strobe(code, swap)
                 self.decisions["term"].append((now_ns(), code, swap, q, 0.0))
                 cocotb.start_soon(self.drive(dut.term_q, q))
@@ -121,6 +125,7 @@ class Row(NamedTuple):
     term_strobe: int
     dcc_strobe: int
     term_swap: int
+    term_half: int
 
 
 class Trace:
@@ -134,7 +139,8 @@ class Trace:
             await RisingEdge(dut.ck80)
             await ReadOnly()
             self.rows.append(Row(now_ns(), level(dut.status), level(dut.term_code), level(dut.dcc_code),
-                                 level(dut.term_strobe), level(dut.dcc_strobe), level(dut.term_swap)))
+                                 level(dut.term_strobe), level(dut.dcc_strobe), level(dut.term_swap),
+                                 level(dut.term_half)))
 
     def after(self, time):
         return next((index for index, row in enumerate(self.rows) if row.time > time), len(self.rows))
@@ -268,7 +274,7 @@ def check_settling(trace, problems):
         for index in trace.strobes(loop):
             if index + 1 < len(trace.rows) and getattr(trace.rows[index + 1], f"{loop}_strobe") != 0:
                 problems.append(f"{loop} strobe at {trace.rows[index].time} ns is wider than one cycle")
-            held = {(getattr(row, f"{loop}_code"), row.term_swap if loop == "term" else 0)
+            held = {(getattr(row, f"{loop}_code"), (row.term_swap, row.term_half) if loop == "term" else 0)
                     for row in trace.rows[max(index - SETTLE_EDGES, 0):index + 1]}
             if len(held) > 1:
                 problems.append(f"{loop} code or swap changed within {SETTLE_EDGES} cycles before the strobe at "
@@ -278,13 +284,15 @@ def check_settling(trace, problems):
 
 # CLOSED LOOPS
 
-async def closed_loop(dut, name, duty_in, offset=0.0, noise=SMALL_NOISE, code_check=True):
+async def closed_loop(dut, name, duty_in, offset=0.0, noise=SMALL_NOISE, code_check=True, sink_error=0.0):
     curves = load()
-    analog = Analog(dut, curves, duty_in, Comparator(offset, noise, DCC_SEED), Comparator(offset, noise, TERM_SEED))
+    analog = Analog(dut, curves, duty_in, Comparator(offset, noise, DCC_SEED), Comparator(offset, noise, TERM_SEED),
+                    sink_error=sink_error)
     trace = await power_up(dut, analog)
     problems = []
     ideal = curves.ideal_dcc_code(duty_in)
-    figures = {"duty_in_pct": duty_in, "offset_v": offset, "noise_v": noise, "ideal_dcc_code": ideal}
+    figures = {"duty_in_pct": duty_in, "offset_v": offset, "noise_v": noise, "sink_error_v": sink_error,
+               "ideal_dcc_code": ideal, "nearest_term_code": curves.nearest_term_code()}
 
     if not await wait_for(dut, lambda: is_ready(dut), READY_CYCLES):
         problems.append(f"not ready after {READY_CYCLES} ck80 cycles, {status_text(level(dut.status))}")
@@ -354,6 +362,34 @@ async def offset_minus_15mv(dut):
     await closed_loop(dut, "offset_minus_15mv", 50.0, offset=-15e-3, code_check=False)
 
 
+# Offsets and sink errors that leave the two termination searches one half code apart,
+# whose centre integer searches could not settle.
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def offset_plus_10mv(dut):
+    await closed_loop(dut, "offset_plus_10mv", 50.0, offset=10e-3, code_check=False)
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def offset_minus_10mv(dut):
+    await closed_loop(dut, "offset_minus_10mv", 50.0, offset=-10e-3, code_check=False)
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def offset_11mv_sink_2mv(dut):
+    await closed_loop(dut, "offset_11mv_sink_2mv", 50.0, offset=11e-3, code_check=False, sink_error=2e-3)
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def offset_minus_11mv_sink_minus_2mv(dut):
+    await closed_loop(dut, "offset_minus_11mv_sink_minus_2mv", 50.0, offset=-11e-3, code_check=False,
+                      sink_error=-2e-3)
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def offset_8mv_sink_4mv(dut):
+    await closed_loop(dut, "offset_8mv_sink_4mv", 50.0, offset=8e-3, code_check=False, sink_error=4e-3)
+
+
 # FAILED CALIBRATION
 
 def check_failed_loop(trace, loop, problems, decisions=None):
@@ -382,12 +418,15 @@ def check_failed_loop(trace, loop, problems, decisions=None):
     return failed
 
 
-async def failed_calibration(dut, analog, loop, timeout=None, decisions=None):
+async def failed_calibration(dut, analog, loop, timeout=None, decisions=None, both=False):
+    """A loop that must fail; with both, the other loop must fail as well."""
     trace = await power_up(dut, analog, timeout)
     problems = []
     if await wait_for(dut, lambda: is_ready(dut), READY_CYCLES):
         await cycles(dut, TRACK_CYCLES)
         other = {"dcc": (TERM_DONE, TERM_FAIL), "term": (DCC_DONE, DCC_FAIL)}[loop]
+        if both:
+            other = other[::-1]
         expect_status(level(dut.status), READY | other[0], other[1], problems, "after ready")
     else:
         problems.append(f"not ready after {READY_CYCLES} ck80 cycles, {status_text(level(dut.status))}")
@@ -500,6 +539,126 @@ async def override_during_loop(dut):
            dcc_strobes=len(analog.decisions["dcc"]), term_strobes=len(analog.decisions["term"]))
 
 
+async def stranded(dut, name, loop, address, override_value, release_value, end_code):
+    """Override written while the loop sits at its high end check, released after ready."""
+    analog = Analog(dut, load())
+    trace = await power_up(dut, analog)
+    problems = []
+    signal = getattr(dut, f"{loop}_code")
+    fail_bit, done_bit, mid = {"dcc": (DCC_FAIL, DCC_DONE, DCC_MID), "term": (TERM_FAIL, TERM_DONE, TERM_MID)}[loop]
+    if not await wait_for(dut, lambda: level(signal) == end_code, READY_CYCLES):
+        problems.append(f"{loop}_code never reached its end check code {end_code}")
+        report(name, problems)
+    await write_at(dut, address, override_value)
+    if not await wait_for(dut, lambda: is_ready(dut), READY_CYCLES):
+        problems.append(f"not ready after {READY_CYCLES} ck80 cycles, {status_text(level(dut.status))}")
+    released = await write_at(dut, address, release_value)
+    await cycles(dut, TRACK_CYCLES)
+    edge = trace.after(released)
+
+    # the loop was stopped unfinished, so it must hold its mid code with its fail bit
+    codes = sorted({getattr(row, f"{loop}_code") for row in trace.rows[edge + 1:]})
+    if codes != [mid]:
+        problems.append(f"{loop}_code after the override was cleared takes {codes}, not the mid code {mid}")
+    status = level(dut.status)
+    expect_status(status, READY | fail_bit, done_bit, problems, "after the override was cleared")
+    later = trace.strobes(loop, start=edge + 1)
+    if later:
+        problems.append(f"{len(later)} {loop} strobes after the override was cleared")
+    await data_flowing(dut, problems)
+
+    # a retrain through CTRL runs the loop again to done
+    await write(dut, ADDR_CTRL, RUN_PRBS7 | START)
+    await cycles(dut, 3)
+    if not await wait_for(dut, lambda: is_ready(dut), READY_CYCLES):
+        problems.append(f"not ready after the retrain, {status_text(level(dut.status))}")
+    expect_status(level(dut.status), READY | TERM_DONE | DCC_DONE, TERM_FAIL | DCC_FAIL, problems,
+                  "after the retrain")
+    report(name, problems, status_after_release=status, term_code=level(dut.term_code),
+           dcc_code=level(dut.dcc_code))
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def override_stranded_dcc(dut):
+    await stranded(dut, "override_stranded_dcc", "dcc", ADDR_DCC, 0xC0, 0x40, 127)
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def override_stranded_term(dut):
+    await stranded(dut, "override_stranded_term", "term", ADDR_TERM, 0x18, 0x08, 15)
+
+
+async def stuck_after_ready(dut, name, mode):
+    """The DCC comparator sticks once the lane is ready; tracking must stay near the code at done."""
+    comparator = Comparator(noise=SMALL_NOISE, seed=DCC_SEED)
+    analog = Analog(dut, load(), dcc=comparator)
+    trace = await power_up(dut, analog)
+    problems = []
+    if not await wait_for(dut, lambda: is_ready(dut), READY_CYCLES):
+        problems.append(f"not ready after {READY_CYCLES} ck80 cycles, {status_text(level(dut.status))}")
+        report(name, problems)
+    done_at = trace.first(DCC_DONE)
+    done_code = trace.rows[done_at].dcc_code
+    comparator.mode, comparator.after = mode, comparator.strobes
+    stuck_at = len(trace.rows)
+    failed = await wait_for(dut, lambda: (level(dut.status) or 0) & DCC_FAIL, READY_CYCLES)
+    await cycles(dut, TRACK_CYCLES)
+
+    codes = [row.dcc_code for row in trace.rows[done_at:]]
+    furthest = max(codes, key=lambda code: abs(code - done_code))
+    if abs(furthest - done_code) > 8:
+        problems.append(f"tracking took the DCC code from {done_code} at done to {furthest}, more than 8 codes")
+    if not failed:
+        problems.append(f"dcc fail not set within {READY_CYCLES} ck80 cycles of the comparator sticking")
+    else:
+        fail_edge = trace.first(DCC_FAIL, stuck_at)
+        held = sorted({row.dcc_code for row in trace.rows[fail_edge:]})
+        if held != [done_code]:
+            problems.append(f"dcc_code after the fail bit takes {held}, not the code at done {done_code}")
+        later = trace.strobes("dcc", start=fail_edge + 1)
+        if later:
+            problems.append(f"{len(later)} dcc strobes after the fail bit")
+    expect_status(level(dut.status), READY | DCC_FAIL | TERM_DONE, DCC_DONE, problems, "at the end")
+    await data_flowing(dut, problems)
+    report(name, problems, done_code=done_code, furthest_code=furthest, dcc_code=level(dut.dcc_code),
+           dcc_strobes=len(analog.decisions["dcc"]))
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def dcc_stuck0_after_ready(dut):
+    await stuck_after_ready(dut, "dcc_stuck0_after_ready", "stuck0")
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def dcc_stuck1_after_ready(dut):
+    await stuck_after_ready(dut, "dcc_stuck1_after_ready", "stuck1")
+
+
+# TIME-OUTS
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def term_timeout(dut):
+    # 4 end strobes and 4 of the straight search, so the termination loop times out
+    # in its search; the DCC loop, with the same TIMEOUT, times out in its SAR
+    timeout = 8
+    analog = Analog(dut, load())
+    trace, failed, problems, figures = await failed_calibration(dut, analog, "term", timeout, decisions=timeout,
+                                                                both=True)
+    check_failed_loop(trace, "dcc", problems, decisions=timeout)
+    report("term_timeout", problems, timeout=timeout, **figures)
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def timeout_zero(dut):
+    analog = Analog(dut, load())
+    trace, failed, problems, figures = await failed_calibration(dut, analog, "term", 0, decisions=0, both=True)
+    check_failed_loop(trace, "dcc", problems, decisions=0)
+    if analog.decisions["term"] or analog.decisions["dcc"]:
+        problems.append(f"{len(analog.decisions['term'])} termination and {len(analog.decisions['dcc'])} DCC "
+                        "strobes with TIMEOUT = 0")
+    report("timeout_zero", problems, **figures)
+
+
 def check_end_checks(trace, start, problems, where):
     rows = trace.rows[start:]
     for loop, ends in (("term", {0, 15}), ("dcc", {0, 127})):
@@ -546,6 +705,21 @@ async def restart_training(dut):
         problems.append(f"states after the restart run {states}, not 2, 3, 4, 5")
     if len(analog.decisions["term"]) == term_before:
         problems.append("no termination strobe after the restart")
+
+    # each loop strobes in its own states only, and the DCC starts after the termination is done
+    for loop, allowed in (("term", {STATE_TERM}), ("dcc", {STATE_DCC, 4, STATE_READY})):
+        for index in trace.strobes(loop, start=edge + 1):
+            status = trace.rows[index].status
+            if status is None or status >> 5 not in allowed:
+                problems.append(f"{loop} strobe at {trace.rows[index].time} ns after the restart in "
+                                f"{status_text(status)}")
+                break
+    dcc_entry = next((index for index in range(edge + 1, len(trace.rows))
+                      if trace.rows[index].status is not None and trace.rows[index].status >> 5 == STATE_DCC), None)
+    term_done = trace.first(TERM_DONE, edge + 1)
+    if dcc_entry is None or term_done is None or term_done > dcc_entry:
+        problems.append(f"after the restart the termination was done at edge {term_done} and the DCC state "
+                        f"began at edge {dcc_entry}, so the DCC did not wait for the termination")
     check_prbs7(halves, problems)
     ctrl = await read(dut, ADDR_CTRL)
     if ctrl != RUN_PRBS7:

@@ -92,9 +92,22 @@ def test_duty_curve_at_and_between_points():
 
 def test_termination_difference_and_swap():
     curves = loops.load_curves(CURVES)
-    assert curves.term_difference(0, 0) < 0 < curves.term_difference(15, 0)
+    assert curves.term_difference(0, 0) < 0 < curves.term_difference(31, 0)
     assert curves.term_difference(5, 1) == -curves.term_difference(5, 0)
-    assert all(curves.term_difference(code, 0, open_rext=True) == pytest.approx(1.2) for code in range(16))
+    assert all(curves.term_difference(code, 0, open_rext=True) == pytest.approx(1.2) for code in range(32))
+
+    # half code 2c is termination code c, which sits at 1540 / (23 + c) ohm
+    assert curves.term_difference(8, 0) == pytest.approx(0.012 * (50 - 1540 / 27), abs=1e-6)
+    assert curves.term_difference(9, 0) == pytest.approx(0.012 * (50 - 1540 / 27.5), abs=1e-6)
+    assert curves.nearest_term_code() == 8
+
+
+def test_sink_error_is_not_swapped_away():
+    curves = loops.load_curves(CURVES)
+    straight = curves.term_difference(16, 0, sink_error=0.002)
+    swapped = curves.term_difference(16, 1, sink_error=0.002)
+    assert straight == pytest.approx(curves.term_difference(16, 0) + 0.002)
+    assert swapped == pytest.approx(-straight)
 
 
 # CURVES FILE
@@ -128,6 +141,7 @@ def test_curves_file_not_json(tmp_path):
     (lambda data: data.update(dcc=[[0, 39.7], [64, 50.2]]), "code 127"),
     (lambda data: data.update(dcc=[[0, 39.7], [127, 60.6], [64, 50.2]]), "increase"),
     (lambda data: data["replica"].pop(3), "missing \\[3\\]"),
+    (lambda data: data["replica"].pop(), "missing \\[31\\]"),
     (lambda data: data["term_ohm"][2].append(1), "not \\[code, value\\]"),
     (lambda data: data.update(clkrx_error_pct=None), "clkrx_error_pct"),
     (lambda data: data.update(source=" "), "source"),
