@@ -44,10 +44,13 @@ signoff:
 train:
 	signoff sim signoff/lane.toml model --corner $(CORNER)
 
-# Plots of the model's statistical eye and bathtub from that run.
-eye: train
+# Plots of the model's statistical eye and bathtub from that run. They are made
+# even when a row is missed, and the target then fails with the run's status.
+eye:
+	status=0; signoff sim signoff/lane.toml model --corner $(CORNER) || status=$$?; \
 	$(PYTHON) tools/plot_eye.py model build/signoff/lane.sim.model/spec/model/$(CORNER) $(CORNER) \
-		$(BUILD)/plots/stat_eye_$(CORNER).png $(BUILD)/plots/bathtub_$(CORNER).png
+		$(BUILD)/plots/stat_eye_$(CORNER).png $(BUILD)/plots/bathtub_$(CORNER).png || exit 1; \
+	exit $$status
 
 logic:
 	$(PYTHON) benches/logic.py

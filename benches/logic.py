@@ -34,6 +34,7 @@ CASES = CLOSED_LOOP_CASES + [
     "dcc_stuck1",
     "term_stuck0",
     "term_stuck1",
+    "term_swap_stuck",
     "dcc_stuck_after_check",
     "dcc_stuck0_after_ready",
     "dcc_stuck1_after_ready",

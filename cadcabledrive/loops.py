@@ -98,6 +98,23 @@ class Curves:
     def nearest_term_code(self):
         return min(range(TERM_CODES), key=lambda code: abs(self.term_ohm[code] - 50.0))
 
+    def replica_crossing(self, sink_error=0.0):
+        """Where vrep - vext + sink_error crosses zero, in termination codes, from the half codes around it."""
+        values = [value + sink_error for value in self.replica_v]
+        if values[0] >= 0:
+            return 0.0
+        for half_code in range(1, REPLICA_CODES):
+            if values[half_code] >= 0:
+                below, above = values[half_code - 1], values[half_code]
+                return (half_code - 1 + -below / (above - below)) / 2
+        return (REPLICA_CODES - 1) / 2
+
+    def trim_codes(self, sink_error=0.0, resolution=0.25):
+        """Termination codes that a loop resolving the crossing to within resolution codes may choose."""
+        crossing = self.replica_crossing(sink_error)
+        return sorted({min(TERM_CODES - 1, max(0, math.floor(crossing + shift + 0.5)))
+                       for shift in (-resolution, resolution)})
+
 
 def load_curves(path):
     path = Path(path)

@@ -67,8 +67,10 @@ def now_ns():
 class Analog:
     """DCC and termination plants behind the two StrongARMs, driven by lane_logic's outputs."""
 
-    def __init__(self, dut, curves, duty_in=50.0, dcc=None, term=None, open_rext=False, sink_error=0.0):
+    def __init__(self, dut, curves, duty_in=50.0, dcc=None, term=None, open_rext=False, sink_error=0.0,
+                 swap_works=True):
         self.dut = dut
+        self.swap_works = swap_works
         self.dcc = loops.DccPlant(curves, duty_in, dcc or Comparator(noise=SMALL_NOISE, seed=DCC_SEED))
         self.term = loops.TermPlant(curves, term or Comparator(noise=SMALL_NOISE, seed=TERM_SEED), open_rext,
                                     sink_error)
@@ -109,7 +111,7 @@ class Analog:
                     raise AssertionError(f"term_code {dut.term_code.value}, term_half {dut.term_half.value} or "
                                          f"term_swap {dut.term_swap.value} unknown at a strobe, {now_ns():.1f} ns")
                 code = 2 * code + half
-                q = self.term.strobe(code, swap)
+                q = self.term.strobe(code, swap if self.swap_works else 0)
                 self.decisions["term"].append((now_ns(), code, swap, q, 0.0))
                 cocotb.start_soon(self.drive(dut.term_q, q))
             strobes["term"] = term_strobe
@@ -317,6 +319,12 @@ async def closed_loop(dut, name, duty_in, offset=0.0, noise=SMALL_NOISE, code_ch
         problems.append(f"DCC code {dcc_code} is more than one code from the ideal {ideal}")
     if abs(ohm - 50) / 50 > TERM_LIMIT:
         problems.append(f"termination {ohm:.2f} ohm at code {term_code}, more than 3 % from 50 ohm")
+    # the two searches cancel the offset, so the code is the replica's crossing to within a quarter code
+    allowed = curves.trim_codes(sink_error)
+    figures["term_crossing_code"] = round(curves.replica_crossing(sink_error), 3)
+    if term_code not in allowed:
+        problems.append(f"termination code {term_code}, where the replica crosses REXT at code "
+                        f"{figures['term_crossing_code']} (codes {allowed} allowed)")
 
     check_settling(trace, problems)
 
@@ -481,6 +489,14 @@ async def dcc_stuck_after_check(dut):
             problems.append(f"DCC code {trace.rows[failed - 1].dcc_code} before the time-out, not the end code 127")
         figures["dcc_loop_ns"] = trace.rows[failed].time - trace.rows[started].time
     report("dcc_stuck_after_check", problems, timeout=timeout, **figures)
+
+
+# The comparator's inputs stay straight whatever swap says, so the second end strobe fails.
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def term_swap_stuck(dut):
+    analog = Analog(dut, load(), swap_works=False)
+    _, _, problems, figures = await failed_calibration(dut, analog, "term", decisions=2)
+    report("term_swap_stuck", problems, **figures)
 
 
 @cocotb.test(timeout_time=200, timeout_unit="us")

@@ -102,6 +102,19 @@ def test_termination_difference_and_swap():
     assert curves.nearest_term_code() == 8
 
 
+def test_replica_crossing():
+    curves = loops.load_curves(CURVES)
+    # 1540 / (23 + x) = 50 at x = 7.8, and the replica is linear in ohm between half codes
+    assert curves.replica_crossing() == pytest.approx(7.8, abs=0.01)
+    assert curves.trim_codes() == [8]
+    # +12 mV of sink error is 1 ohm at 12 mV/ohm, so the crossing moves to 51 ohm, code 7.2
+    assert curves.replica_crossing(0.012) == pytest.approx(7.2, abs=0.01)
+    assert curves.trim_codes(0.012) == [7]
+    assert curves.replica_crossing(-0.012) > curves.replica_crossing()
+    # 50.49 ohm sits at code 7.5, where either neighbour is within the resolution
+    assert curves.trim_codes(0.012 * 0.49) == [7, 8]
+
+
 def test_sink_error_is_not_swapped_away():
     curves = loops.load_curves(CURVES)
     straight = curves.term_difference(16, 0, sink_error=0.002)
