@@ -25,6 +25,7 @@ After reset a sequencer waits for the bias, trains the termination against REXT 
 | term_q | 1 | in | async | termination StrongARM SR output |
 | term_strobe | 1 | out | ck80 | termination StrongARM clock |
 | term_swap | 1 | out | ck80 | exchanges the termination comparator's inputs |
+| term_half | 1 | out | ck80 | the termination replica's half leg |
 | dcc_q | 1 | in | async | DCC StrongARM SR output |
 | dcc_strobe | 1 | out | ck80 | DCC StrongARM clock |
 | status | 8 | out | ck80 | STATUS, for benches |
@@ -98,15 +99,18 @@ The DCC loop (7 bits, mid code 64) works as follows.
 
 - The end check applies code 0 and expects q = 0, then code 127 and expects q = 1. Any other answer sets fail and the mid code, and the loop stops.
 - A SAR of 7 decisions, MSB first, keeps a bit when the trial decides up.
-- Tracking starts from the SAR result. The code moves by one (saturating at 0 and 127) when two successive decisions agree, and the pair is then used up. done is set at the first reversal, which is either a move opposite to the previous move or two successive decisions that disagree. Tracking goes on after done while the loop is enabled and not overridden.
+- Tracking starts from the SAR result. The code moves by one when two successive decisions agree, and the pair is then used up. done is set at the first reversal, which is either a move opposite to the previous move or two successive decisions that disagree. Tracking goes on after done while the loop is enabled and not overridden.
+- After done, tracking stays within 8 codes of the code at done and never moves onto code 0 or 127. A move past that sets fail, clears done, holds the code at done and stops the loop, because only a broken comparator drives the code that far.
 
-The termination loop (4 bits, mid code 8) works as follows.
+The termination loop (4 bits, mid code 8) compares the replica with REXT on half codes. The replica has its own half leg (half), so its half code k = 2 × code + half matches the termination at code k/2.
 
-- The end check runs with swap = 0 and expects q = 0 at code 0 and q = 1 at code 15.
-- A SAR of 4 bits decides each trial on a pair of strobes, first with swap = 0 and then with swap = 1. swap changes on the edge that takes the first decision, and the loop inverts q for the second. Two ups keep the bit and two downs drop it. A disagreement is a tie (the replica is within the comparator's offset of REXT), and the trial becomes the result and the loop is done.
-- Without a tie the code is min(r + 1, 15) for the SAR result r. The replica carries an extra half leg, so this is the smallest code that decided down and the nearest to REXT. There is no tracking.
+- The end check strobes half code 0 with swap = 0 and then swap = 1, and expects up from both, then half code 31 (code 15 and the half leg) with swap = 0 and swap = 1, and expects down from both. Any other answer sets fail and the mid code, and the loop stops. A stuck comparator fails on the second strobe, and so does a swap that does not swap.
+- A SAR of 5 decisions over the half codes runs with swap = 0 and ends on r1, the last half code that decided up. A second SAR runs with swap = 1 and ends on r2. The loop inverts q while swap is 1.
+- The comparator's offset moves the two thresholds by the same amount in opposite directions, so their centre, (r1 + r2 + 1) / 2 in half codes, is the replica's crossing to within half a half code. The loop applies the termination code nearest that centre, min(15, (r1 + r2 + 2) >> 2), with the half leg off, and is done. A centre that falls exactly between two codes takes the lower code. There is no tracking.
 
-Both loops count decisions from the start pulse (the end check counts 2, and each decision of a termination pair counts 1). If the count reaches TIMEOUT before done, the loop sets fail, takes its mid code and stops. A loop that is done on its TIMEOUT-th decision is done. TIMEOUT = 0 fails on the start pulse, with no strobe. A start pulse while a loop runs restarts it from the end check and clears done and fail. A start pulse while override is high only clears done and fail.
+Both loops count decisions from the start pulse (the DCC end check counts 2, the termination end check 4 and each search decision 1, so a termination run takes 14). If the count reaches TIMEOUT before done, the loop sets fail, takes its mid code and stops. A loop that is done on its TIMEOUT-th decision is done. TIMEOUT = 0 fails on the start pulse, with no strobe. A start pulse while a loop runs restarts it from the end check and clears done and fail.
+
+An override written while a loop runs unfinished stops it as a time-out does: fail is set and the loop holds its mid code, so clearing the override never leaves a trial code on the lane. A DCC loop that is done only pauses its tracking while overridden. A loop that is idle keeps its code. A start pulse while override is high clears done and fail and, if the loop was running, sets the mid code. A retrain takes a start pulse through CTRL.
 
 ## Ports of the loops
 
@@ -122,6 +126,7 @@ The loops have the same ports, apart from swap, which only term_loop has.
 | q | 1 | in | StrongARM SR output, async |
 | strobe | 1 | out | StrongARM clock, high for one cycle |
 | swap | 1 | out | term_loop only, exchanges the comparator's inputs |
+| half | 1 | out | term_loop only, the replica's half leg, low outside the searches |
 | code | 7 (dcc_loop) or 4 (term_loop) | out | the code to the lane |
 | done | 1 | out | |
 | fail | 1 | out | |

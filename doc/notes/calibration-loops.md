@@ -8,11 +8,13 @@ The termination and the DCC are closed by the logic around two untrimmed StrongA
 |---|---|---|
 | duty_detect | two RC sections a side: 2.0 kohm and 4.3 pF, then 20 kohm and 0.39 pF | ripple 0.47 / 0.27 / 0.88 mV, 1 % settling 64 / 83 / 49 ns |
 | strongarm | nmos pair 2 x 8/0.5 um, precharged pair drains, buffered NAND SR latch | decision with 1 mV 0.64 / 0.79 / 0.53 ns; offset 3 sigma 6.6 mV at 0.9 V, 8.4 mV at 1.3 V (30 samples, tt) |
-| term_replica | one side of term with every leg ten units in series and its switch a tenth as wide, plus an always-on half leg; two 1.2 mA sinks mirrored from the bias cell's 100 uA diode; four switches that swap the comparator inputs | drop 0.60 V, REXT 0.61 V, replica/10 within 0.008 % of term at every code |
+| term_replica | one side of term with every leg ten units in series and its switch a tenth as wide, plus a switched half leg of twenty units; two 1.2 mA sinks mirrored from the bias cell's 100 uA diode; four switches that swap the comparator inputs | drop 0.60 V, REXT 0.61 V, replica/10 within 0.008 % of term at every code |
 
 The detector figures are from `signoff sim signoff/lane.toml duty_detect --corner C` after the resize below, the comparator figures from `signoff sim ... strongarm --corner C` and `... strongarm --corner tt --samples 30`, the replica figures from `signoff sim ... term_replica --corner C`.
 
-The replica carries an extra half leg, so the smallest code at which it reads at or below REXT is the code whose termination is nearest 50 ohm. The logic takes that code, and the half step of quantisation is all that is left after the swap has cancelled the comparator offset.
+The termination loop runs two searches on the replica's half codes, one with the comparator's inputs straight and one with them swapped. Each ends on its own flip code, one at −offset and one at +offset, so their centre is the replica's crossing with the offset cancelled, to within a quarter of a termination code. The loop applies the termination code nearest that centre. The swap cannot cancel the mismatch of the replica's and REXT's sinks, nor the replica's tracking error, which stay in the budget with half a termination step.
+
+A single pair of strobes on one trial code, which the first loop used, only tells that the difference is under the offset. With 15 mV of offset, 0.75 to 0.95 of a step, that loop stopped one code under the nearest at ss and ff (51.73 and 52.09 ohm, model bench in the `.ci/run` of 4daed89). Two whole-code searches do not settle it either, because their centre falls on a half code whenever the flip codes differ by an even number. With the replica's half leg held off in a copy of the logic bench, the nominal case lands at code 4 at ff (48.33 ohm, −3.3 %) and at 14 at ss, one code from the crossing at 3.06 and 13.22.
 
 ## Loops in transistors
 
