@@ -10,6 +10,7 @@ module replay_tb;
     logic strobe;
     logic swap;
     logic [6:0] code;
+    logic half;
     logic done;
     logic fail;
 
@@ -23,20 +24,19 @@ module replay_tb;
 
 `ifdef TERM
     logic [3:0] term_code;
-    logic term_half;
 
-    // the replica's code in half codes
     term_loop loop (
         .ck(ck), .rst(rst), .start(start), .override(1'b0), .timeout(8'd64), .q(q),
-        .strobe(strobe), .swap(swap), .code(term_code), .half(term_half), .done(done), .fail(fail)
+        .strobe(strobe), .swap(swap), .code(term_code), .half(half), .done(done), .fail(fail)
     );
-    assign code = {2'b00, term_code, term_half};
+    assign code = {3'b000, term_code};
 `else
     dcc_loop loop (
         .ck(ck), .rst(rst), .start(start), .override(1'b0), .timeout(8'd64), .q(q),
         .strobe(strobe), .code(code), .done(done), .fail(fail)
     );
     assign swap = 1'b0;
+    assign half = 1'b0;
 `endif
 
     always #6.25 ck = ~ck;
@@ -69,7 +69,7 @@ module replay_tb;
         @(negedge ck) start = 1'b0;
         while (strobes < count) begin
             @(posedge strobe);
-            $display("strobe %0d code %0d swap %0d", strobes, code, swap);
+            $display("strobe %0d code %0d half %0d swap %0d", strobes, code, half, swap);
             #2 q = decisions[strobes][0];
             strobes++;
         end

@@ -1,4 +1,4 @@
-differential output return loss at the pins, 10 MHz to 1.28 GHz, after the termination loop
+rl: differential output return loss at the pins, 10 MHz to 1.28 GHz, at the termination loop's code
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/pad.spice
 .include ../spice/clkrx.spice
@@ -81,17 +81,16 @@ xbpost_o bpost_o post_o vdd 0 retime_buf
 * TAP CODES
 vcode on 0 {vdd}
 
-* TERMINATION CODE AND SWAP, SET BY THE LOOP BELOW
+* TERMINATION CODE
+* the loop's code, set by the control block
 vc0 c0 0 0
 vc1 c1 0 0
 vc2 c2 0 0
 vc3 c3 0 0
-vsw sw 0 0
 rt0 c0 t0 1k
 rt1 c1 t1 1k
 rt2 c2 t2 1k
 rt3 c3 t3 1k
-rsw sw swap 1k
 
 xdut pre_e pre_o main_e main_o post_e post_o ck ckb on on on on on on on on on on on on on on on t0 t1 t2 t3 iref txp txn vdd 0 driver
 xpadp txp pinp vdd 0 pad
@@ -104,13 +103,19 @@ rportn pinn portn 50
 vsp portp mid dc 0 ac 0.5
 vsn portn mid dc 0 ac 0.5 180
 
-* TERMINATION LOOP
-* precision resistor off chip
-rext vdd rext 500
-xtrep t0 t1 t2 t3 swap iref rext outp outn vdd 0 term_replica
-* strobe from a gate's output resistance, rising 0.5 ns into each transient
-vstrobe stb_s 0 pulse(0 {vdd} 0.5n 50p 50p 10n 20n)
-rstrobe stb_s stb 300
+* REPLICA AT THE LOOP'S STROBES
+* REXT is off chip, on its own pad. The replica's lines are held at each strobe's code, half
+* and swap in turn, and the comparator is held in precharge.
+rext vdd rext_pin 500
+xpadx rext rext_pin vdd 0 pad
+vr0 r0 0 0
+vr1 r1 0 0
+vr2 r2 0 0
+vr3 r3 0 0
+vrh rh 0 0
+vrs rs 0 0
+xtrep r0 r1 r2 r3 rh rs iref rext outp outn vdd 0 term_replica
+vstb stb 0 0
 xcmp outp outn stb q vdd 0 strongarm
 
 * SIDE RESISTANCE AT THE LOOP'S CODE
@@ -121,124 +126,50 @@ xside rp rn t0 t1 t2 t3 vdd 0 term
 
 .control
 set num_threads=1
-
-* TERMINATION LOOP
-* The steps are those of the loop's logic. Each strobe is a short transient from the operating
-* point at its code and swap, in place of the 62.5 ns that the logic leaves to settle, and q is
-* read at its end.
 option noinit
 let vv = @vsup[dc]
 set vvs = $&vv
 
-* phases 0 and 1 are the end check, 2 and 3 a SAR bit with swap 0 and 1
-set index = 0
-set phase = 0
-set result = 0
-set bit = 8
-set first = 0
-set fail = 0
-set code = 0
-set loop_done = 0
-while $loop_done = 0
-  if $phase = 0
-    set trial = 0
-    set swapped = 0
-  end
-  if $phase = 1
-    set trial = 15
-    set swapped = 0
-  end
-  if $phase = 2
-    let sum = $result + $bit
-    set trial = $&sum
-    set swapped = 0
-  end
-  if $phase = 3
-    set swapped = 1
-  end
-
-  let x0 = $vvs * ($trial - 2*floor($trial/2))
-  let x1 = $vvs * (floor($trial/2) - 2*floor($trial/4))
-  let x2 = $vvs * (floor($trial/4) - 2*floor($trial/8))
-  let x3 = $vvs * floor($trial/8)
-  let xs = $vvs * $swapped
-  alter vc0 dc = $&x0
-  alter vc1 dc = $&x1
-  alter vc2 dc = $&x2
-  alter vc3 dc = $&x3
-  alter vsw dc = $&xs
-  tran 50p 3n
-  let qend = v(q)[length(v(q)) - 1]
-  if abs(qend - $vvs / 2) < 0.3 * $vvs
-    echo "q unresolved at the end of strobe $index: $&qend V"
-  end
-  set q = 0
-  if qend > $vvs / 2
-    set q = 1
-  end
-  echo "decision $index code $trial swap $swapped q $q"
-  let next = $index + 1
-  set index = $&next
-
-  if $phase = 0
-    set phase = 1
-    if $q = 1
-      set fail = 1
-    end
-  else
-    if $phase = 1
-      set phase = 2
-      if $q = 0
-        set fail = 1
-      end
-    else
-      if $phase = 2
-        set first = $q
-        set phase = 3
-      else
-        set phase = 2
-        * q is inverted by the swap, so an equal q is a tie, which ends the SAR on the trial code
-        if $first = $q
-          set code = $trial
-          set loop_done = 1
-        else
-          if $first = 0
-            set result = $trial
-          end
-          let half = floor($bit / 2)
-          set bit = $&half
-          if $bit = 0
-            * one above the SAR result, for the replica's half leg
-            let up = $result + 1
-            if up > 15
-              let up = 15
-            end
-            set code = $&up
-            set loop_done = 1
-          end
-        end
-      end
-    end
-  end
-  if $fail = 1
-    set code = 8
-    set loop_done = 1
-  end
-end
+* LOOP RESULT
+* The bench script puts the loop's code and every strobe's state, 4 code + 2 half + swap, here.
+set loop_code = 8
+set states = ( 32 )
 
 * SET THE LOOP'S CODE
-let x0 = $vvs * ($code - 2*floor($code/2))
-let x1 = $vvs * (floor($code/2) - 2*floor($code/4))
-let x2 = $vvs * (floor($code/4) - 2*floor($code/8))
-let x3 = $vvs * floor($code/8)
+let x0 = $vvs * ($loop_code - 2*floor($loop_code/2))
+let x1 = $vvs * (floor($loop_code/2) - 2*floor($loop_code/4))
+let x2 = $vvs * (floor($loop_code/4) - 2*floor($loop_code/8))
+let x3 = $vvs * floor($loop_code/8)
 alter vc0 dc = $&x0
 alter vc1 dc = $&x1
 alter vc2 dc = $&x2
 alter vc3 dc = $&x3
-alter vsw dc = 0
-op
-let rterm = 0.3 / abs(i(vrp))
-let term_error = 100 * abs(rterm - 50) / 50
+
+* SETTLED INPUTS
+set index = 0
+foreach state $states
+  let x0 = $vvs * (floor($state/4) - 2*floor($state/8))
+  let x1 = $vvs * (floor($state/8) - 2*floor($state/16))
+  let x2 = $vvs * (floor($state/16) - 2*floor($state/32))
+  let x3 = $vvs * floor($state/32)
+  let xh = $vvs * (floor($state/2) - 2*floor($state/4))
+  let xs = $vvs * ($state - 2*floor($state/2))
+  alter vr0 dc = $&x0
+  alter vr1 dc = $&x1
+  alter vr2 dc = $&x2
+  alter vr3 dc = $&x3
+  alter vrh dc = $&xh
+  alter vrs dc = $&xs
+  op
+  let settled = 1000 * (v(outp) - v(outn))
+  echo "settled $index $state $&settled"
+  let rterm = 0.3 / abs(i(vrp))
+  set rterm_s = $&rterm
+  destroy
+  let next = $index + 1
+  set index = $&next
+end
+let term_error = 100 * abs($rterm_s - 50) / 50
 set term_error = $&term_error
 
 * RETURN LOSS
@@ -256,8 +187,7 @@ if npoints < 50
   echo "ac sweep is short"
   quit 1
 end
-echo "term_code = $code"
-echo "term_fail = $fail"
+echo "term_ohm = $rterm_s"
 echo "term_error_pct = $term_error"
 echo "worst_db = $&worst"
 echo "rl_1g28_db = $&rl_top"

@@ -1,5 +1,6 @@
-termination replica against the termination, all 16 codes, 500 ohm on rext
+term_replica: the termination replica against the termination, all 16 codes with and without the half leg, 500 ohm on rext behind its pad
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/pad.spice
 .include ../spice/term.spice
 .include ../spice/bias.spice
 .include ../spice/term_replica.spice
@@ -18,11 +19,13 @@ vc0 c0 0 0
 vc1 c1 0 0
 vc2 c2 0 0
 vc3 c3 0 0
+vhf hf 0 0
 vsw sw 0 0
 rc0 c0 t0 1k
 rc1 c1 t1 1k
 rc2 c2 t2 1k
 rc3 c3 t3 1k
+rhf hf half 1k
 rsw sw swap 1k
 
 * TERMINATION
@@ -33,9 +36,11 @@ xterm rp rn t0 t1 t2 t3 vdd 0 term
 
 * REPLICA
 * The replica takes its supply through vmr, which reads its current.
+* REXT is off chip, on its own pad.
 vmr vdd vddr 0
-rext vdd rext 500
-xrep t0 t1 t2 t3 swap iref rext outp outn vddr 0 term_replica
+rext vdd rext_pin 500
+xpadx rext rext_pin vdd 0 pad
+xrep t0 t1 t2 t3 half swap iref rext outp outn vddr 0 term_replica
 
 * COMPARATOR, HELD IN PRECHARGE
 vstb stb 0 0
@@ -48,12 +53,14 @@ set num_threads=1
 let rterm = vector(16)
 let rrep = vector(16)
 let diff = vector(16)
+let diffhalf = vector(16)
 let droprep = vector(16)
 let dropext = vector(16)
 let vv = @vsup[dc]
 set vvs = $&vv
 
 * CODE SWEEP
+* each code with the half leg off, then on
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let x0 = $vvs * ($k - 2*floor($k/2))
   let x1 = $vvs * (floor($k/2) - 2*floor($k/4))
@@ -63,19 +70,26 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vc1 dc = $&x1
   alter vc2 dc = $&x2
   alter vc3 dc = $&x3
+  alter vhf dc = 0
   op
   let rterm[$k] = 0.3 / abs(i(vrp))
   let rrep[$k] = (v(vddr) - v(outp)) / i(vmr)
   let diff[$k] = v(outp) - v(outn)
   let droprep[$k] = v(vddr) - v(outp)
-  let dropext[$k] = v(vdd) - v(rext)
+  let dropext[$k] = v(vdd) - v(rext_pin)
+  destroy
+  alter vhf dc = $vvs
+  op
+  let diffhalf[$k] = v(outp) - v(outn)
+  destroy
   let rt = rterm[$k]
   let dv = diff[$k]
-  echo "replica $k $&dv $&rt"
+  let dvh = diffhalf[$k]
+  echo "replica $k $&dv $&dvh $&rt"
 end
 
 * NEAREST CODE AND CROSSING
-* The loop's code is the first at which the replica, half leg included, reads at or below REXT.
+* The crossing is the first code at which the replica with its half leg reads at or below REXT.
 set nearest = -1
 set crossing = -1
 let best = 1e9
@@ -86,7 +100,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set nearest = $k
   end
   if $crossing < 0
-    if diff[$k] >= 0
+    if diffhalf[$k] >= 0
       set crossing = $k
     end
   end
@@ -97,12 +111,19 @@ if $nearest < 0
 end
 
 * TRACKING
-* Each code's replica resistance, from its drop and its own current, with the half leg taken off as
-* 20 units of the term unit (23 times code 0's side), over ten, against the side at the same code.
-let runit = 23 * rterm[0]
-let rlegs = 1 / (1 / rrep - 1 / (20 * runit))
-let track = 100 * abs(rlegs / 10 - rterm) / rterm
+* a tenth of the replica, half leg off, against the side at the same code
+let track = 100 * abs(rrep / 10 - rterm) / rterm
 let trackmax = vecmax(track)
+
+* HALF LEG
+* the step that the half leg makes at each code, over the step to the next code
+let ratio_worst = 0.5
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let ratio = (diffhalf[$k] - diff[$k]) / (diff[$k + 1] - diff[$k])
+  if abs(ratio - 0.5) > abs(ratio_worst - 0.5)
+    let ratio_worst = ratio
+  end
+end
 
 * DROPS AT THE NEAREST CODE
 let droprep_n = droprep[$nearest]
@@ -117,5 +138,6 @@ echo "crossing_code = $crossing"
 echo "replica_drop_min_v = $&dropmin"
 echo "ext_drop_v = $&dropext_n"
 echo "track_error_pct = $&trackmax"
+echo "half_step_ratio_worst = $&ratio_worst"
 .endc
 .end

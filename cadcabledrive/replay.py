@@ -8,13 +8,14 @@ SOURCES = {"dcc": ["rtl/dcc_loop.sv"], "term": ["rtl/term_loop.sv"]}
 
 STROBE = {
     "dcc": re.compile(r"^decision (\d+) code (\d+) q ([01])\b"),
-    "term": re.compile(r"^decision (\d+) code (\d+) swap ([01]) q ([01])\s*$"),
+    "term": re.compile(r"^decision (\d+) code (\d+) half ([01]) swap ([01]) q ([01]) input_mv -?[0-9.]+(?:[eE][-+]?\d+)?\s*$"),
 }
 FINAL = {"dcc": ("final_code", "loop_fail"), "term": ("term_code", "term_fail")}
 
 
 class Strobe(NamedTuple):
     code: int
+    half: int       # the replica's half leg, 0 for the DCC loop
     swap: int
     q: int
 
@@ -26,7 +27,7 @@ class Run(NamedTuple):
 
 
 class Replay(NamedTuple):
-    strobes: list   # (code, swap) at each strobe
+    strobes: list   # (code, half, swap) at each strobe
     code: int
     done: int
     fail: int
@@ -51,8 +52,10 @@ def read_run(text, loop):
         fields = [int(group) for group in match.groups()]
         if fields[0] != len(strobes):
             raise ValueError(f"decision {fields[0]} out of order")
-        swap = fields[2] if loop == "term" else 0
-        strobes.append(Strobe(fields[1], swap, fields[-1]))
+        if loop == "term":
+            strobes.append(Strobe(fields[1], fields[2], fields[3], fields[4]))
+        else:
+            strobes.append(Strobe(fields[1], 0, 0, fields[2]))
     if not strobes:
         raise ValueError("no decision lines")
     code_name, fail_name = FINAL[loop]
@@ -64,9 +67,9 @@ def read_replay(text):
     for line in text.splitlines():
         parts = line.split()
         if parts[:1] == ["strobe"]:
-            if len(parts) != 6 or parts[2] != "code" or parts[4] != "swap" or int(parts[1]) != len(strobes):
+            if len(parts) != 8 or parts[2::2] != ["code", "half", "swap"] or int(parts[1]) != len(strobes):
                 raise ValueError(f"garbled replay line: {line}")
-            strobes.append((int(parts[3]), int(parts[5])))
+            strobes.append((int(parts[3]), int(parts[5]), int(parts[7])))
         elif parts[:1] == ["end"]:
             if len(parts) != 9:
                 raise ValueError(f"garbled replay line: {line}")
@@ -83,10 +86,10 @@ def compare(run, rtl):
     problems = []
     if len(rtl.strobes) != len(run.strobes):
         problems.append(f"the logic strobed {len(rtl.strobes)} times, the run {len(run.strobes)}")
-    for index, (strobe, (code, swap)) in enumerate(zip(run.strobes, rtl.strobes)):
-        if (strobe.code, strobe.swap) != (code, swap):
-            problems.append(f"strobe {index}: the run applied code {strobe.code} swap {strobe.swap}, "
-                            f"the logic gave code {code} swap {swap}")
+    for index, (strobe, (code, half, swap)) in enumerate(zip(run.strobes, rtl.strobes)):
+        if (strobe.code, strobe.half, strobe.swap) != (code, half, swap):
+            problems.append(f"strobe {index}: the run applied code {strobe.code} half {strobe.half} swap {strobe.swap}, "
+                            f"the logic gave code {code} half {half} swap {swap}")
     if run.fail != rtl.fail:
         problems.append(f"the run ended with fail {run.fail}, the logic with fail {rtl.fail}")
     if not run.fail and (not rtl.done or rtl.code != run.code):

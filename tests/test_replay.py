@@ -16,7 +16,7 @@ def dcc_text(codes, final, fail=0, trip=45):
 def test_dcc_replay_matches_the_search(tmp_path):
     run = read_run("strobe                                       0\n" + dcc_text(DCC_CODES, DCC_FINAL), "dcc")
     rtl = run_rtl("dcc", [strobe.q for strobe in run.strobes], tmp_path)
-    assert [code for code, _ in rtl.strobes] == DCC_CODES
+    assert [code for code, _, _ in rtl.strobes] == DCC_CODES
     assert (rtl.code, rtl.done, rtl.fail) == (DCC_FINAL, 1, 0)
     assert compare(run, rtl) == []
 
@@ -56,37 +56,73 @@ def test_garbled_runs_fail(text):
         read_run(text, "dcc")
 
 
-# Replica above REXT below code 6: end codes, then pairs at 8, 4, 6 and 5;
-# the smallest code that decided down is 6.
-TERM_STROBES = [(0, 0), (15, 0), (8, 0), (8, 1), (4, 0), (4, 1), (6, 0), (6, 1), (5, 0), (5, 1)]
+# The straight search trips at half code 17 and the swapped one at 17 too, as in the
+# rl bench at tt: both end on 16, and the centre (16 + 16 + 2) / 4 is code 8.
+TERM_STROBES = [(0, 0, 0), (0, 0, 1), (15, 1, 0), (15, 1, 1),
+                (8, 0, 0), (12, 0, 0), (10, 0, 0), (9, 0, 0), (8, 1, 0),
+                (8, 0, 1), (12, 0, 1), (10, 0, 1), (9, 0, 1), (8, 1, 1)]
 
 
-def term_text(strobes, final, trip=6, fail=0):
-    lines = [f"decision {index} code {code} swap {swap} q {int(code >= trip) ^ swap}"
-             for index, (code, swap) in enumerate(strobes)]
+def term_text(strobes, final, straight=17, swapped=17, fail=0):
+    lines = []
+    for index, (code, half, swap) in enumerate(strobes):
+        trip = swapped if swap else straight
+        q = int(2 * code + half >= trip) ^ swap
+        lines.append(f"decision {index} code {code} half {half} swap {swap} q {q} input_mv {0.5 - index:.3f}")
     return "\n".join(lines + [f"term_code = {final}", f"term_fail = {fail}"]) + "\n"
 
 
 def test_term_replay_matches_the_search(tmp_path):
-    run = read_run(term_text(TERM_STROBES, 6), "term")
+    run = read_run(term_text(TERM_STROBES, 8), "term")
     rtl = run_rtl("term", [strobe.q for strobe in run.strobes], tmp_path)
     assert rtl.strobes == TERM_STROBES
-    assert (rtl.code, rtl.done, rtl.fail) == (6, 1, 0)
-    assert compare(run, rtl) == []
-
-
-def test_term_tie_stops_on_the_trial_code(tmp_path):
-    text = "decision 0 code 0 swap 0 q 0\ndecision 1 code 15 swap 0 q 1\ndecision 2 code 8 swap 0 q 1\n" \
-           "decision 3 code 8 swap 1 q 1\nterm_code = 8\nterm_fail = 0\n"
-    run = read_run(text, "term")
-    rtl = run_rtl("term", [strobe.q for strobe in run.strobes], tmp_path)
     assert (rtl.code, rtl.done, rtl.fail) == (8, 1, 0)
     assert compare(run, rtl) == []
 
 
-def test_term_replay_catches_a_swap_that_was_not_applied(tmp_path):
+def test_term_offset_moves_the_searches_apart(tmp_path):
+    # trips at 19 straight and 17 swapped end on 18 and 16, a centre of (18 + 16 + 2) / 4 = 9
+    strobes = TERM_STROBES[:4] + [(8, 0, 0), (12, 0, 0), (10, 0, 0), (9, 0, 0), (9, 1, 0),
+                                  (8, 0, 1), (12, 0, 1), (10, 0, 1), (9, 0, 1), (8, 1, 1)]
+    run = read_run(term_text(strobes, 9, straight=19), "term")
+    rtl = run_rtl("term", [strobe.q for strobe in run.strobes], tmp_path)
+    assert rtl.strobes == strobes
+    assert (rtl.code, rtl.done, rtl.fail) == (9, 1, 0)
+    assert compare(run, rtl) == []
+
+
+def test_term_end_check_fails_on_a_stuck_comparator(tmp_path):
+    text = "decision 0 code 0 half 0 swap 0 q 1 input_mv -201.2\nterm_code = 8\nterm_fail = 1\n"
+    run = read_run(text, "term")
+    rtl = run_rtl("term", [strobe.q for strobe in run.strobes], tmp_path)
+    assert (rtl.code, rtl.fail) == (8, 1)
+    assert compare(run, rtl) == []
+
+
+@pytest.mark.parametrize("index, change", [(3, (15, 1, 0)), (8, (8, 0, 0)), (12, (9, 1, 1))])
+def test_term_replay_catches_a_line_that_was_not_applied(tmp_path, index, change):
     strobes = list(TERM_STROBES)
-    strobes[3] = (8, 0)
-    run = read_run(term_text(strobes, 6), "term")
-    rtl = run_rtl("term", [strobe.q for strobe in read_run(term_text(TERM_STROBES, 6), "term").strobes], tmp_path)
-    assert any("strobe 3:" in line for line in compare(run, rtl))
+    strobes[index] = change
+    run = read_run(term_text(strobes, 8), "term")
+    rtl = run_rtl("term", [strobe.q for strobe in read_run(term_text(TERM_STROBES, 8), "term").strobes], tmp_path)
+    assert any(f"strobe {index}:" in line for line in compare(run, rtl))
+
+
+def test_term_replay_catches_a_wrong_final_code(tmp_path):
+    run = read_run(term_text(TERM_STROBES, 9), "term")
+    rtl = run_rtl("term", [strobe.q for strobe in run.strobes], tmp_path)
+    assert len(compare(run, rtl)) == 1
+
+
+@pytest.mark.parametrize("text", [
+    "decision 0 code 0 swap 0 q 0\nterm_code = 8\nterm_fail = 0\n",
+    "decision 0 code 0 half 0 swap 0 q 0\nterm_code = 8\nterm_fail = 0\n",
+    "decision 0 code 0 half 2 swap 0 q 0 input_mv 1.0\nterm_code = 8\nterm_fail = 0\n",
+    "decision 0 code 0 half 0 swap 0 q 0 input_mv nan\nterm_code = 8\nterm_fail = 0\n",
+    "decision 1 code 0 half 0 swap 0 q 0 input_mv 1.0\nterm_code = 8\nterm_fail = 0\n",
+    "decision 0 code 0 half 0 swap 0 q 0 input_mv 1.0\nterm_fail = 0\n",
+    "term_code = 8\nterm_fail = 0\n",
+])
+def test_garbled_term_runs_fail(text):
+    with pytest.raises(ValueError):
+        read_run(text, "term")
