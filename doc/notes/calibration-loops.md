@@ -8,7 +8,7 @@ The termination and the DCC are closed by the logic around two untrimmed StrongA
 |---|---|---|
 | duty_detect | two RC sections a side: 2.0 kohm and 4.3 pF, then 20 kohm and 0.39 pF | ripple 0.47 / 0.27 / 0.88 mV, 1 % settling 64 / 83 / 49 ns |
 | strongarm | nmos pair 2 x 8/0.5 um, precharged pair drains, buffered NAND SR latch | decision with 1 mV 0.64 / 0.79 / 0.53 ns; offset 3 sigma 6.6 mV at 0.9 V, 8.4 mV at 1.3 V (30 samples, tt) |
-| term_replica | one side of term with every leg ten units in series and its switch a tenth as wide, plus a switched half leg of twenty units; two 1.2 mA sinks mirrored from the bias cell's 100 uA diode; four switches that swap the comparator inputs | drop 0.60 V, REXT 0.61 V, replica/10 within 0.008 % of term at every code |
+| term_replica | one side of term with every leg ten units in series and its switch a tenth as wide, plus a half leg on its own line; two 1.2 mA sinks mirrored from the bias cell's 100 uA diode; four switches that swap the comparator inputs | drop 0.61 V, REXT 0.61 V, replica/10 with the half leg off within 0.008 % of term at the same code, half leg 0.509 of a code step at worst |
 
 The detector figures are from `signoff sim signoff/lane.toml duty_detect --corner C` after the resize below, the comparator figures from `signoff sim ... strongarm --corner C` and `... strongarm --corner tt --samples 30`, the replica figures from `signoff sim ... term_replica --corner C`.
 
@@ -18,7 +18,7 @@ A single pair of strobes on one trial code, which the first loop used, only tell
 
 ## Loops in transistors
 
-The rl bench closes the termination loop in transistors: term_replica, the bench REXT and a StrongARM, one strobe a transient, in the order that the RTL's term_loop strobes (end codes, then a pair of strobes with the inputs straight and swapped for each SAR bit). It lands on 8, 13 and 3 at tt, ss and ff, the codes nearest 50 ohm, and the real termination is then within 0.41 %, 0.65 % and 0.28 % of 50 ohm.
+The rl bench closes the termination loop in transistors as one transient with term_loop in Icarus through d_cosim, and then measures the driver at the loop's code. The note Termination loop in transistors gives its design, results and the termination budget.
 
 The dcc bench closes the DCC loop in transistors within one sample: the clock path from the 50 ohm source through clkrx, dcc_delay and clkbuf with the three mux slices, the retimer and the divider on it, the detector and a StrongARM. Each strobe is two short transients at the code. The first finds the means of ck_mux and ckb_mux over one period and the first section's time constant from its slope. The second presets the detector to the settled value that those give and strobes once. The deck prints every decision, and a post script replays them into rtl/dcc_loop.sv in Icarus and counts the strobes at which the RTL would have applied another code. A full search is 13 strobes (two end codes, seven SAR bits, four tracking decisions).
 
