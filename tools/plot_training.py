@@ -45,15 +45,16 @@ def main():
     top.set_ylim(-5, 132)
     top.set_title(args.title, fontsize=10)
 
+    # the replica in termination codes, so a half code sits between its neighbours
     strobes = range(len(term.strobes))
-    codes = [strobe.code for strobe in term.strobes]
+    codes = [strobe.code + strobe.half / 2 for strobe in term.strobes]
     bottom.step(strobes, codes, where="post", color="tab:red")
     swapped = [index for index, strobe in enumerate(term.strobes) if strobe.swap]
     bottom.plot(strobes, codes, "o", color="tab:red", markersize=3, label="inputs straight")
     bottom.plot(swapped, [codes[index] for index in swapped], "s", color="black", markersize=4,
                 fillstyle="none", label="inputs swapped")
     bottom.axhline(term.code, color="gray", linewidth=0.8, linestyle="--", label=f"final code {term.code}")
-    bottom.set_ylabel("termination code")
+    bottom.set_ylabel("replica code")
     bottom.set_xlabel("strobe")
     bottom.set_ylim(-1, 16)
     bottom.legend(fontsize=8, loc="upper right")
