@@ -75,14 +75,18 @@ in this tree, or says plainly that it is pending and why.
      - Replica and REXT drop at least 0.5 V, the loop swaps the comparator
        inputs on alternate strobes, and the trim covers ±25% in 3.3% steps.
      - The rl bench closes the termination loop in transistors at every
-       corner (term_replica, REXT and a StrongARM, the RTL's strobe order)
-       and holds the trimmed termination within 3% of 50 ohm (row
-       term_trim_error, finding 5's ff case included); term_replica
-       prints the drops (rows replica_drop and rext_drop); the logic
-       bench's offset cases cover ±15 mV at tt. On the ss and ff curves
-       of the model bench a ±15 mV offset makes the pair at one trial
-       code tie, and the loop stops 3.5% (ss) and 4.2% (ff) from 50 ohm:
-       pending as lane:spec:loop_failures.
+       corner as one transient with rtl/term_loop.sv through d_cosim
+       (term_replica, REXT on its pad, a StrongARM), replays its
+       decisions through the RTL alone (row term_replay), and holds the
+       termination within 3% of 50 ohm (row term_trim_error) and every
+       strobed input within 500 µV of its settled value (rows
+       term_settle_code, term_settle_swap). 16 mismatch samples of the
+       loop at tt hold it within 3% without fail (rows
+       term_trim_error_mismatch, term_loop_fail_mismatch). term_replica
+       prints the drops, the tracking at half 0 and the half leg's step
+       (rows replica_drop, rext_drop, replica_tracking,
+       replica_half_step). The logic bench and the model bench run
+       ±15 mV offsets on the tt, ss and ff curves (rows 31 and 32 below).
    * - 6
      - 26 closed-loop DCC runs of up to 1.3 µs on top of the lane overrun
        the CI aim.
@@ -371,3 +375,113 @@ goes. doc/cpu-budget.md has the tables and the runs.
        run (it ends by 2.58 ns at ss).
      - The model and lane benches at ss; no code moved
        (doc/notes/dcc-curve-window.md).
+
+Review of the calibration blocks and loops
+------------------------------------------
+
+The calibration blocks, the loops' RTL, the logic bench and the loop
+benches were read again with short runs in copies of the tree. Each
+row's test was run once with the guard it protects taken out, in a
+copy, and failed there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 31
+     - The termination pair ties: a pair of strobes with swapped inputs
+       on one trial code only tells that the replica is within the
+       offset of REXT, and 15 mV is 0.75 to 0.95 of a step, so the loop
+       stopped one code under the nearest, 51.73 ohm at ss and
+       52.09 ohm at ff.
+     - serious
+     - One search with the inputs straight and one swapped, each ending
+       on its own flip code; the code applied is the one nearest their
+       centre, where the offset cancels.
+     - loop_failures at every corner with ±15, ±10, 11 mV with a 2 mV
+       sink error and 8 mV with 4 mV (model bench); the same cases on
+       the tt, ss and ff curves in tests/cases (logic_failures); rl and
+       term_trim_error_mismatch in transistors.
+   * - 32
+     - Two whole-code searches leave a half code: when their flip codes
+       differ by an even number, their centre falls between two codes
+       and no rounding rule settles it.
+     - serious
+     - The replica has a switched half leg and the searches run on half
+       codes, so the centre is known to a quarter of a code; the loop
+       applies the nearest termination code, ties to the lower code.
+       The budget is in the note Termination loop in transistors.
+     - Each closed-loop case checks the code against the replica's
+       crossing to a quarter code. With the half leg held off in a copy,
+       the nominal case lands at code 4 at ff (48.33 ohm) and 14 at ss,
+       and fails. The replica's half step is row replica_half_step.
+   * - 33
+     - The logic bench could not fail on the termination offset: on the
+       tt curves the nearest code is the first trial, the mid code and
+       the reset code, and the polarity fault failed only on the fail
+       bit.
+     - serious
+     - Curve files from named model-bench runs at tt, ss and ff (nearest
+       codes 8, 13 and 3), every closed-loop case on each, and the code
+       checked against the crossing.
+     - logic_failures (47 cases); the polarity fault now also misses the
+       code on every ss and ff case (58.26 ohm at code 8 at ss).
+   * - 34
+     - The rl bench's strobes were fresh 3 ns transients from the
+       operating point, and REXT an ideal resistor on 20 fF, so settling
+       in the 62.5 ns that the logic leaves and the charge of the holds
+       after a swap were never shown.
+     - serious
+     - The loop runs as one transient with rtl/term_loop.sv through
+       d_cosim and the logic's strobe timing; REXT sits behind the pad
+       cell in every termination bench.
+     - rl at every corner: term_settle_code and term_settle_swap (the
+       input at each strobe against its operating point), term_replay,
+       term_unresolved, term_trim_error; 16 mismatch samples of the loop
+       deck (term_trim_error_mismatch, term_loop_fail_mismatch).
+   * - 35
+     - Clearing an override stranded a half-run loop's code: DCC = 0xC0
+       at the high end check and then 0x40 left code 127 with neither
+       done nor fail and no strobe; TERM = 0x18 and then 0x08 left code
+       15 (41.1 ohm).
+     - serious
+     - An override that stops an unfinished run leaves the loop as a
+       time-out does, with its mid code and fail bit; a retrain takes a
+       start through CTRL.
+     - Logic cases override_stranded_dcc and override_stranded_term,
+       which reproduce codes 127 and 15 on the former RTL in a copy.
+   * - 36
+     - DCC tracking after done was unbounded: a comparator stuck at 0
+       after ready drove the code from 58 to 127 while STATUS said done,
+       and stuck at 1 to 0.
+     - serious
+     - Tracking stays within 8 codes of the code at done and off the end
+       codes; past that the loop sets fail, clears done and holds the
+       code at done.
+     - Logic cases dcc_stuck0_after_ready and dcc_stuck1_after_ready,
+       which reproduce 58 to 127 and 58 to 0 on the former RTL in a
+       copy.
+   * - 37
+     - The restart case could not fail: with the start-pulse guards
+       taken out of the sequencer both comparators strobe together after
+       a restart, and the check merged repeated states.
+     - serious
+     - The case asserts that every termination strobe after the restart
+       falls in the termination state, every DCC strobe in DCC to ready,
+       and that the termination is done before the DCC state begins.
+     - restart_training, which fails with the guards taken out in a
+       copy.
+   * - 38
+     - A swap that does not swap and the termination time-out had no
+       case, nor had TIMEOUT = 0.
+     - minor
+     - The termination loop strobes both end codes in both orientations
+       before its searches.
+     - Logic cases term_swap_stuck (fails on the second strobe; with the
+       end strobes in one orientation, in a copy, the loop reports done),
+       term_timeout and timeout_zero.
