@@ -251,3 +251,32 @@ def launch_margin(edges, changes):
     if np.any(before <= 0) or np.any(after <= 0):
         raise MeasureError("a data change falls outside its clock cycle")
     return float(min(before.min(), after.min()))
+
+
+def settle_time(t, v, final, tolerance, start):
+    """Time from start until v stays within tolerance (a fraction) of final.
+
+    The crossing back into the band is interpolated. A waveform still outside
+    the band at its last point gives the whole span after start, so a run too
+    short to show the settling reads as too slow rather than settled.
+    """
+    t, v = _check_waveform(t, v)
+    if not (np.isfinite(final) and final != 0):
+        raise MeasureError(f"final value must be finite and non-zero, got {final}")
+    if not 0 < tolerance < 1:
+        raise MeasureError(f"tolerance must be a fraction between 0 and 1, got {tolerance}")
+    if not t[0] <= start < t[-1]:
+        raise MeasureError(f"start {start:.6g} s is outside the data {t[0]:.6g} to {t[-1]:.6g} s")
+
+    error = np.abs(v - final) - tolerance * abs(final)
+    outside = np.nonzero(error > 0)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == t.size - 1:
+        return float(t[-1] - start)
+
+    # back into the band between the last sample outside and the next
+    fraction = error[last] / (error[last] - error[last + 1])
+    entry = t[last] + fraction * (t[last + 1] - t[last])
+    return float(max(entry - start, 0.0))

@@ -50,7 +50,7 @@ xpb nb pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 * sits at the load's gate voltage and the offset does not depend on the gain.
 * A small tail share from the fixed mirror (xpk) biases the amplifier before the core carries current.
 * It does not remove the operating point with both PNPs off: a supply ramp without the start-up below
-* stays there (bias_startup with tests/faults/bias_no_startup.patch).
+* ends far under the working current (bias_startup with tests/faults/bias_no_startup.patch).
 xpk bt pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpt bt pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 xba bda ta bt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -64,9 +64,39 @@ xcc bo vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10
 xcb pgb vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * START-UP
-* charges bo while the core carries less than about a fifth of its current
-xss sv pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsn sv iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The start-up holds bo high until Q1 itself carries current, because with both PNPs off the two
+* branches are equal resistor strings and the amplifier's offset alone would pick the state.
+* sx takes a quarter branch (xss) less iref/128 (xsn) through 16 units, so v(sx) - v(ta) is
+* 4 R times Q1's current less iref/32, whatever the temperature.
+xss sx pgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsn sx iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrs1 sx s1 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrs2 s1 s2 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrs3 s2 s3 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrs4 s3 s4 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrs5 s4 s5 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrs6 s5 s6 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrs7 s6 s7 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrs8 s7 s8 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrs9 s8 s9 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrs10 s9 s10 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrs11 s10 s11 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrs12 s11 s12 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrs13 s12 s13 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrs14 s13 s14 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrs15 s14 s15 vss sky130_fd_pr__res_high_po w=1.41 l=10
+xrs16 s15 vss vss sky130_fd_pr__res_high_po w=1.41 l=10
+* comparator, sx against ta
+* The sx side is 3 to 2 wider, which keeps the start-up on at zero current, when both inputs sit at 0 V.
+* The release then comes at 3 to 7 uA of Q1 current, against 15 to 30 uA at the operating point.
+xsk ct pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsa cd ta ct vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+xsb c1 sx ct vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
+xsc cd cd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd c1 cd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gain stage, which takes sv to the rail so that xsu is fully off at the operating point
+xse sv c1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsf sv pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsu bo sv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SLICE LEGS

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cadcabledrive.measure import MeasureError, align_and_count, align_pattern, eye, power_mw
+from cadcabledrive.measure import MeasureError, align_and_count, align_pattern, eye, power_mw, settle_time
 
 UI = 390.625e-12
 AMPLITUDE = 0.1  # levels +-100 mV, a 200 mV eye
@@ -284,3 +284,50 @@ def test_pattern_bad_input_raises():
         align_pattern(t, v, [1], UI, 0.0, 127)
     with pytest.raises(MeasureError):
         align_pattern(t, v, PERIOD, UI, 0.0, 400)
+
+
+# SETTLING
+
+def approach(tau, start=1e-6, final=100.0, sign=-1.0, stop=20e-6, step=1e-9):
+    t = np.arange(0, stop, step)
+    v = final * (1 + sign * np.exp(-np.clip(t - start, 0, None) / tau))
+    v[t < start] = final * (1 + sign)
+    return t, v
+
+
+@pytest.mark.parametrize("sign", [-1.0, 1.0])
+def test_settle_time_of_an_exponential(sign):
+    # within 1% after tau ln(100), from below or from above
+    t, v = approach(0.5e-6, sign=sign)
+    assert settle_time(t, v, 100.0, 0.01, 1e-6) == pytest.approx(0.5e-6 * np.log(100), rel=1e-3)
+
+
+def test_settle_time_already_settled_is_zero():
+    t = np.linspace(0, 1e-6, 11)
+    assert settle_time(t, np.full(11, 50.0), 50.2, 0.01, 0.5e-6) == 0.0
+
+
+def test_settle_time_unsettled_gives_whole_span():
+    t, v = approach(5e-6, stop=4e-6)
+    assert settle_time(t, v, 100.0, 0.01, 1e-6) == pytest.approx(t[-1] - 1e-6)
+
+
+def test_settle_time_wrong_sign_of_final_never_settles():
+    t, v = approach(0.1e-6)
+    assert settle_time(t, v, -100.0, 0.01, 1e-6) == pytest.approx(t[-1] - 1e-6)
+
+
+@pytest.mark.parametrize("final, tolerance, start", [(0.0, 0.01, 0.0), (np.nan, 0.01, 0.0), (1.0, 1.5, 0.0),
+                                                      (1.0, 0.01, 2e-6)])
+def test_settle_time_bad_arguments_raise(final, tolerance, start):
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        settle_time(t, np.ones(11), final, tolerance, start)
+
+
+def test_settle_time_nan_in_waveform_raises():
+    t = np.linspace(0, 1e-6, 11)
+    v = np.ones(11)
+    v[4] = np.nan
+    with pytest.raises(MeasureError):
+        settle_time(t, v, 1.0, 0.01, 0.0)
