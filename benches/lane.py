@@ -666,9 +666,6 @@ xlane ckin_p ckin_n {bus("w", 16)} rst iref {codes_bus} tx_p tx_n ck160 ck80 vdd
 {far_end("cable15")}
 
 * KLU took the ff lane from 457 to 235 CPU s; the eye moved by 0.08 mV and 0.003 UI.
-* With KLU the bias core's operating point can land in its second state (seen
-* in a dcc mismatch sample). Here the model's pulses, taken with Sparse, would
-* then disagree with the lane (model_agreement), and power and eye would move.
 .save v(rx_p) v(rx_n) i(vsupply) v(ck160) v(vdd) v(vss)
 .option klu
 .tran 5p {T_STOP} 0 20p

@@ -88,7 +88,7 @@ xrs15 s14 s15 vss sky130_fd_pr__res_high_po w=1.41 l=10
 xrs16 s15 vss vss sky130_fd_pr__res_high_po w=1.41 l=10
 * comparator, sx against ta
 * The sx side is 3 to 2 wider, which keeps the start-up on at zero current, when both inputs sit at 0 V.
-* The release then comes at 3 to 7 uA of Q1 current, against 15 to 30 uA at the operating point.
+* The release then comes at 2 to 8 uA of Q1 current in mismatch samples, against 15 to 30 uA at the operating point.
 xsk ct pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsa cd ta ct vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 xsb c1 sx ct vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3

@@ -79,7 +79,7 @@ The lane and model benches print their CPU by stage. In the after run:
 - **faults**. The retime fault is aimed at the own row model_agreement_tt, one lane run at tt. It ran the lane at every corner, two at a time.
 - **order**. The dcc_sweep and serializer rows come first among the own rows, so their long runs start before the short ones.
 
-KLU stays out of the DCC curve, the replica deck and the dcc bench. Under KLU the bias core's operating point can land in its second state, and there no row would see it (doc/notes/ff-operating-point.md).
+KLU stays out of the DCC curve, the replica deck and the dcc bench. Under KLU the old bias core could land in a false operating point there, where no row would see it. The start-up repair removed that state (note "False operating points of the bias core"), but these decks have not been compared under KLU since.
 
 Every code, corner, crossing, mismatch sample, case and fault is kept, and no bench reads another's results.
 
@@ -116,7 +116,7 @@ What was tried and not kept:
 - Other operating-point settings: gminfactor, itl1 and itl2, gminsteps, srcsteps, rshunt, a shunt conductance (which moved the retimer to another state), device bypass (which gave a wrong duty) and the transient operating point (which failed on the whole deck).
 - KLU in the DCC curve, the replica deck, the pulse runs and the dcc bench. It saved 1 to 26 % there with the same figures at the nominal corners, but in a dcc mismatch sample it landed the bias core in its second operating point.
 
-The dcc bench would gain most from a warm operating point for its strobe pass, which is the same circuit as its first pass with the detector preset. That needs every node of the netlist named in the deck, which a drawn block's extraction would change. It is left for the calibration repairs, which rework the bias core whose second operating point makes the choice of solver matter.
+The dcc bench would gain most from a warm operating point for its strobe pass, which is the same circuit as its first pass with the detector preset. That needs every node of the netlist named in the deck, which a drawn block's extraction would change. It is left for the calibration repairs. The bias core's false operating point, which made the choice of solver matter, is gone since the start-up repair.
 
 ## Faults stage
 
