@@ -7,7 +7,7 @@ bias start-up: the supply ramps from zero, the bandgap core must reach its opera
 .include ../spice/driver.spice
 
 .param vdd=1.8
-* 2 us first, fast enough that the core's own capacitors lag the supply; 100 us after
+* 2 us for the first ramp, fast enough that the core's own capacitors lag the supply, and 100 us for the second
 .param tramp=2u
 
 * SUPPLY AND REFERENCE
