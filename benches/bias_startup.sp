@@ -29,7 +29,7 @@ rload pinp pinn 100
 * REFERENCE STATE
 * The operating point starts from the working state (tt values), because a plain op can land in a
 * false state of the core, and a ramp that lands there too would then pass against it. The
-* nodesets only start Newton there; every corner, temperature and sample finds its own solution.
+* nodesets only start Newton there, and every corner, temperature and sample finds its own solution.
 * The transients start with uic and the sweep from 0 V, so the nodesets do not reach them.
 .nodeset v(xdut.xbias.pgb)=0.48 v(xdut.xbias.bo)=0.67 v(xdut.xbias.bda)=0.68 v(xdut.xbias.bt)=1.23
 .nodeset v(xdut.xbias.na)=0.76 v(xdut.xbias.nb)=0.76 v(xdut.xbias.ta)=0.38 v(xdut.xbias.tb)=0.38
