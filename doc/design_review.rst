@@ -393,6 +393,36 @@ copy, and failed there.
      - Severity
      - Fix
      - Test or run
+   * - 29
+     - The bias core had false operating points: its start-up let go at
+       12.5 µA a branch with both PNPs off, where the error amplifier's
+       offset alone chose the state (slices at 25 to 74 µA in half of
+       the mismatch samples, and a dcc mismatch sample landed there under
+       KLU).
+     - serious
+     - The start-up releases on Q1's current, compared with iref/32
+       through a quarter-branch copy and 16 resistor units; the op
+       currents did not move at any corner.
+     - bias_startup with a 100 µs ramp and a reference op started at the
+       working state; bias_startup_mismatch (10 samples),
+       bias_startup_temp (−40 and 85 °C) and bias_settle; ±3 mV forced
+       offsets and nodeset searches outside CI; the fault
+       bias_no_startup, which fails every bias row
+       (doc/notes/bias-false-operating-point.md).
+   * - 30
+     - A start-up released on the core's diode voltage has no threshold:
+       with the PNPs off the amplifier sees about 28·R·I of branch
+       current, which passes 1 mV only at 0.71 V on na at −40 °C, while
+       the working point sits at 0.64 V at 85 °C.
+     - serious
+     - The release is on a copy of Q1's current, which needs no voltage
+       threshold: it lets go at 4.0 to 5.7 µA of Q1 current from −40 to
+       85 °C at the corners (2.1 to 7.7 µA over 20 samples at each end),
+       against a working point of 15 to 30 µA.
+     - bias_startup_temp on the typical corner at −40 and 85 °C, the ss
+       and ff corners at 85 and −40 °C, and ±3 mV forced in series with
+       the amplifier's input at 27, −40 and 85 °C, every ramp ending at
+       the working point (note above).
    * - 31
      - The termination pair ties: a pair of strobes with swapped inputs
        on one trial code only tells that the replica is within the
