@@ -66,19 +66,23 @@ RUN ?= the last signoff run of signoff/lane.toml in this tree
 datasheet:
 	$(PYTHON) tools/datasheet.py build/signoff/lane doc/results.md "$(RUN)"
 
-# The DCC loop closed in one 1.5 us transient at tt with the RTL in Icarus,
-# for 45 % and 55 % inputs; its decisions are replayed into the RTL as in the
-# dcc bench. About half an hour of CPU each.
+# The DCC loop closed in one 2 us transient with the RTL in Icarus, for 45 %
+# and 55 % inputs at tt and ss; its decisions are replayed into the RTL as in
+# the dcc bench. Each case is one ngspice of 30 to 60 CPU minutes, so
+# SWEEP_CORNERS and SWEEP_DUTIES can pick one.
 SWEEP := $(BUILD)/sweep
+SWEEP_CORNERS ?= tt ss
+SWEEP_DUTIES ?= 0.45 0.55
 sweep: $(SWEEP)/dcc_cosim.vvp
-	for duty in 0.45 0.55; do \
-		mkdir -p $(SWEEP)/dcc_$$duty && cp $(SWEEP)/dcc_cosim.vvp $(SWEEP)/dcc_$$duty/ && \
-		printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $(SWEEP)/dcc_$$duty/.spiceinit && \
-		sed 's/^.param duty_in=0.5/.param duty_in='$$duty'/; s#\.\./\.\./spice/#../../../spice/#' benches/dcc_closed.sp > $(SWEEP)/dcc_$$duty/run.sp && \
-		(cd $(SWEEP)/dcc_$$duty && ngspice -b run.sp > run.log 2>&1) && \
-		SIGNOFF_DIR=$(SWEEP)/dcc_$$duty $(PYTHON) benches/replay.py dcc && \
-		grep -E "^(final_code|loop_fail|done|duty_pct) =" $(SWEEP)/dcc_$$duty/run.log || exit 1; \
-	done
+	for corner in $(SWEEP_CORNERS); do for duty in $(SWEEP_DUTIES); do \
+		run=$(SWEEP)/dcc_$${corner}_$$duty; \
+		mkdir -p $$run && cp $(SWEEP)/dcc_cosim.vvp $$run/ && \
+		printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $$run/.spiceinit && \
+		$(PYTHON) tools/corner_deck.py benches/dcc_closed.sp $$corner --param duty_in=$$duty > $$run/run.sp && \
+		(cd $$run && /usr/bin/time -f 'cpu_s = %U' -o cpu.log ngspice -b run.sp > run.log 2>&1) && \
+		SIGNOFF_DIR=$$run $(PYTHON) benches/replay.py dcc && \
+		grep -E "^(final_code|loop_fail|done|duty_pct) =" $$run/run.log && cat $$run/cpu.log || exit 1; \
+	done; done
 
 $(SWEEP)/dcc_cosim.vvp: rtl/dcc_loop.sv benches/dcc_cosim.sv
 	mkdir -p $(SWEEP)

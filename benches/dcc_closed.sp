@@ -100,9 +100,10 @@ rc6 sc6 code6 1k
 
 .control
 set num_threads=1
+let vmid = @vsup[dc]/2
 save v(ck_mux) v(ckb_mux) v(strobe) v(q) v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-tran 2p 1500n 0 10p
-let vmid = 0.9
+* Two microseconds hold 19 strobes: nine to the end of the SAR and ten of tracking.
+tran 2p 2000n 0 10p
 
 * DECISIONS
 * the code at each strobe and the comparator's answer 10 ns later
@@ -111,7 +112,7 @@ let ts = 0
 while ts >= 0
   let ts = -1
   meas tran ts when v(strobe)=$&vmid rise=$&k
-  if ts > 1480n
+  if ts > 1980n
     let ts = -1
   end
   if ts >= 0
@@ -139,23 +140,42 @@ while ts >= 0
 end
 
 * END STATE
+* A failed measure keeps its last value, so each starts at -1 and a run that
+* ends short fails here.
+let missed = 0
 let code_now = 0
 let weight = 1
 let bit = 0
 while bit < 7
-  meas tran level find v(code$&bit) at=1499n
+  let level = -1
+  meas tran level find v(code$&bit) at=1999n
+  if level < 0
+    let missed = missed + 1
+  end
   if level > vmid
     let code_now = code_now + weight
   end
   let weight = 2*weight
   let bit = bit + 1
 end
-meas tran done_level find v(done) at=1499n
-meas tran fail_level find v(fail) at=1499n
+let done_level = -1
+let fail_level = -1
+let cross1 = -1
+let fall1 = -1
+let cross2 = -1
+meas tran done_level find v(done) at=1999n
+meas tran fail_level find v(fail) at=1999n
 let dck = v(ck_mux) - v(ckb_mux)
-meas tran cross1 when dck=0 rise=1 td=1490n
+meas tran cross1 when dck=0 rise=1 td=1990n
 meas tran fall1 when dck=0 fall=1 td=$&cross1
 meas tran cross2 when dck=0 rise=1 td=$&fall1
+if done_level < 0 or fail_level < 0 or cross1 < 0 or fall1 < 0 or cross2 < 0
+  let missed = missed + 1
+end
+if missed > 0
+  echo "dcc_closed: $&missed end-state measures failed"
+  quit 1
+end
 let duty_pct = 100*(fall1 - cross1)/(cross2 - cross1)
 let done_bit = 0
 if done_level > vmid
