@@ -68,8 +68,8 @@ datasheet:
 
 # The DCC loop closed in one 2 us transient with the RTL in Icarus, for 45 %
 # and 55 % inputs at tt and ss; its decisions are replayed into the RTL as in
-# the dcc bench. Each case is one ngspice of 30 to 60 CPU minutes, so
-# SWEEP_CORNERS and SWEEP_DUTIES can pick one.
+# the dcc bench. Each case is one ngspice run of about half an hour of CPU,
+# so SWEEP_CORNERS and SWEEP_DUTIES can pick one.
 SWEEP := $(BUILD)/sweep
 SWEEP_CORNERS ?= tt ss
 SWEEP_DUTIES ?= 0.45 0.55

@@ -123,7 +123,6 @@ let single_at = 0*vector(128) - 1
 let done = 0
 let fail = 0
 let done_code = -1
-let worst_preset = 0
 let unresolved = 0
 let misses = 0
 
@@ -228,7 +227,8 @@ while state < 4
   * about vdd d (1 - d) T / tau1 about their means, so each starts where
   * that triangle is at t = 0: ck_mux holds its op level until its first
   * edge. tau1 comes from the slope of the first section in pass 1, so the
-  * preset follows the res and cap corner.
+  * preset follows the res and cap corner. The dcc_preset bench holds this
+  * preset against the detector settled on the real clocks.
   let ripple = vhi*duty*(1 - duty)*tclk/tau1
   if $run_l0 < vmid
     let p1 = mp - ripple/2 + mp*$run_t0/tau1
@@ -245,26 +245,14 @@ while state < 4
 
   * PASS 2: ONE STROBE
   reset
-  save v(avg_p) v(avg_n) v(q)
+  save v(q)
   let tstop = strobe_at + settle_after
   tran 1p $&tstop 0 5p
-  let tlook = strobe_at - 10p
-  meas tran dp find v(avg_p) at=$&tlook
-  meas tran dn find v(avg_n) at=$&tlook
   let qend = v(q)[length(v(q)) - 1]
-  set run_dp = "$&dp"
-  set run_dn = "$&dn"
   set run_q = "$&qend"
   set run_plot = $curplot
   setplot const
   destroy $run_plot
-  * Only strobes within five DCC steps of the trip point (36 mV) count, as
-  * a preset error can turn no other decision.
-  let preset_error = abs(($run_dp - $run_dn) - (mp - mn))
-  if preset_error > worst_preset and abs(mp - mn) < 36e-3
-    let worst_preset = preset_error
-  end
-  let preset_mv = 1000*preset_error
   let qv = $run_q
   let dec = 0
   if qv > vmid
@@ -279,7 +267,7 @@ while state < 4
   let duty_d_pct = 100*duty_d
   let duty_at[code] = duty_d_pct
   let single_at[code] = max(abs(duty_pct - 50), abs(duty_b_pct - 50))
-  echo "decision $&steps code $&code q $&dec duty_pct $&duty_d_pct ck_mux_pct $&duty_pct ckb_mux_pct $&duty_b_pct detector_mv $&dpn preset_mv $&preset_mv"
+  echo "decision $&steps code $&code q $&dec duty_pct $&duty_d_pct ck_mux_pct $&duty_pct ckb_mux_pct $&duty_b_pct detector_mv $&dpn"
   let steps = steps + 1
 
   * LOOP, AS THE LOGIC DECIDES
@@ -368,14 +356,12 @@ if done = 1
   end
   let error_pct = abs(final_duty - 50)
 end
-let preset_error_mv = 1000*worst_preset
 echo "final_code = $&done_code"
 echo "loop_fail = $&fail"
 echo "strobes = $&steps"
 echo "unresolved = $&unresolved"
 echo "final_duty_pct = $&final_duty"
 echo "single_ended_error_pct = $&single_pct"
-echo "preset_error_mv = $&preset_error_mv"
 echo "error_pct = $&error_pct"
 .endc
 .end

@@ -57,7 +57,7 @@ T_SUPPLY = 10e-9        # the on-chip supply has settled from here on
 
 
 LEDGER = spice.Ledger()
-MODEL_STAGES = ("replica", "dcc curve", "loops", "clock", "dac tables", "pulses", "search", "eye")
+MODEL_STAGES = ("replica", "dcc curve", "detector", "loops", "clock", "dac tables", "pulses", "search", "eye")
 
 
 class Clock(NamedTuple):
@@ -180,7 +180,7 @@ DCC_POINTS = list(range(0, 128, 8)) + [127]
 # 2.6 ns run cut short (a curve point 0.5 % off); the curve deck now fails such a window.
 DCC_CURVE_STOP = 2.8e-9
 REXT_OHM = 500.0        # bench precision resistor, ten times the termination per side
-DETECTOR = {"r1": 1998.0, "c1": 4.30e-12, "r2": 19970.0, "c2": 0.40e-12}  # duty_detect at tt, with the comparator gates
+DETECTOR_HZ = (5e6, 10e6, 15e6)     # the middle one gives the parts, the others check them
 
 
 def replica_deck(header, netlist, vdd, codes):
@@ -278,6 +278,60 @@ quit
 """
 
 
+def detector_deck(header, netlist, vdd):
+    # The ck side at the clock's mean, with the comparator's gates on avg_p and
+    # its strobe low, as between two strobes.
+    return f"""* cadcabledrive duty detector sections at the corner
+{includes(header, netlist)}
+vsupply vdd 0 {vdd}
+vck ck 0 dc {vdd / 2} ac 1
+vckb ckb 0 dc {vdd / 2}
+vstrobe strobe 0 0
+xdet ck ckb avg_p avg_n vdd 0 duty_detect
+xcmp avg_p avg_n strobe q vdd 0 strongarm
+.control
+set num_threads=1
+ac lin {len(DETECTOR_HZ)} {DETECTOR_HZ[0]} {DETECTOR_HZ[-1]}
+let mid = v(xdet.mid_p)
+let drawn = -i(vck)
+let point = 0
+while point < {len(DETECTOR_HZ)}
+  let hz = real(frequency[point])
+  let mid_re = real(mid[point])
+  let mid_im = imag(mid[point])
+  let out_re = real(v(avg_p)[point])
+  let out_im = imag(v(avg_p)[point])
+  let in_re = real(drawn[point])
+  let in_im = imag(drawn[point])
+  echo "detector_ac $&hz $&mid_re $&mid_im $&out_re $&out_im $&in_re $&in_im"
+  let point = point + 1
+end
+quit
+.endc
+.end
+"""
+
+
+def measure_detector(bench):
+    log = spice.run(bench.run_dir, "detector", detector_deck(bench.header, bench.netlist, bench.vdd))
+    rows = spice.echoed(log, "detector_ac", 7)
+    if len(rows) != len(DETECTOR_HZ) or any(abs(row[0] / hz - 1) > 1e-6 for row, hz in zip(rows, DETECTOR_HZ)):
+        raise SystemExit(f"lane: the detector deck reported {len(rows)} points, not {DETECTOR_HZ} Hz")
+    try:
+        fits = [loops.detector_parts(hz, complex(*row[1:3]), complex(*row[3:5]), complex(*row[5:7]))
+                for hz, row in zip(DETECTOR_HZ, rows)]
+    except ValueError as error:
+        raise SystemExit(f"lane: {error}")
+    # The four parts describe the sections only where the fits agree across the band.
+    parts = fits[len(fits) // 2]
+    for fit in fits:
+        if any(abs(fit[key] / parts[key] - 1) > 0.03 for key in parts):
+            raise SystemExit(f"lane: the detector's parts move with frequency: {fits}")
+    print(f"detector: r1 {parts['r1']:.0f} ohm, c1 {1e12 * parts['c1']:.3f} pF, r2 {parts['r2']:.0f} ohm, "
+          f"c2 {1e12 * parts['c2']:.3f} pF (ac at {bench.corner}, {DETECTOR_HZ[1] / 1e6:.0f} MHz)")
+    return parts
+
+
 def measure_dcc_curve(bench, codes):
     log = spice.run(bench.run_dir, "dcc_curve", dcc_curve_deck(bench.header, bench.netlist, bench.vdd, codes))
     rows = spice.echoed(log, "dcc_point", 2)
@@ -325,9 +379,11 @@ def run_loops(bench, codes, cases):
         replica, term = measure_replica(bench, codes)
     with LEDGER.stage("dcc curve"):
         points = measure_dcc_curve(bench, codes)
+    with LEDGER.stage("detector"):
+        detector = measure_detector(bench)
     # The curve is taken through clkrx at a 50 % input, so its error is in the curve.
     curves = {"source": f"block runs of this lane bench at the {bench.corner} corner", "vdd": bench.vdd,
-              "dcc": points, "clkrx_error_pct": 0.0, "detector": DETECTOR, "replica": replica, "term_ohm": term}
+              "dcc": points, "clkrx_error_pct": 0.0, "detector": detector, "replica": replica, "term_ohm": term}
     path = bench.run_dir / "loop_curves.json"
     path.write_text(json.dumps(curves, indent=1))
     with LEDGER.stage("loops"):

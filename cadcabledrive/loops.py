@@ -198,6 +198,41 @@ class Detector:
         return float(self.state[1])
 
 
+def detector_parts(frequency, mid, output, admittance, tolerance=0.02):
+    """r1, c1, r2 and c2 of the two sections from their small-signal response to
+    the clock pin at one frequency: mid and output are the voltages at the two
+    capacitors and admittance the current drawn, all for 1 V at the pin."""
+    values = [complex(value) for value in (mid, output, admittance)]
+    if not (math.isfinite(frequency) and frequency > 0) or not all(map(np.isfinite, values)):
+        raise ValueError("detector response: not a finite response at a positive frequency")
+    mid, output, admittance = values
+    if output == 0 or admittance == 0:
+        raise ValueError("detector response: no signal at the output or no current drawn")
+    omega = 2 * math.pi * frequency
+
+    # The second section alone gives mid / output = 1 + s r2 c2, and the ladder
+    # 1 / output = 1 + s (r1 c1 + r2 c2 + r1 c2) + s^2 r1 c1 r2 c2.
+    ratio = mid / output
+    inverse = 1 / output
+    r1_complex = (1 - mid) / admittance
+    if abs(ratio.real - 1) > tolerance or abs(r1_complex.imag) > tolerance * abs(r1_complex.real):
+        raise ValueError(f"detector response: not two RC sections at {frequency:.3g} Hz "
+                         f"(mid/output {ratio:.4g}, r1 {r1_complex:.4g})")
+    tau2 = ratio.imag / omega
+    first = inverse.imag / omega
+    second = (1 - inverse.real) / omega ** 2
+    r1 = r1_complex.real
+    if min(tau2, second, r1) <= 0:
+        raise ValueError(f"detector response: a time constant or r1 is not above zero at {frequency:.3g} Hz")
+    tau1 = second / tau2
+    coupling = first - tau1 - tau2
+    if coupling <= 0:
+        raise ValueError(f"detector response: r1 c2 is not above zero at {frequency:.3g} Hz")
+    c1 = tau1 / r1
+    c2 = coupling / r1
+    return {"r1": r1, "c1": c1, "r2": tau2 / c2, "c2": c2}
+
+
 # COMPARATOR
 
 class Comparator:

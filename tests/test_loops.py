@@ -50,6 +50,41 @@ def test_detector_settles_to_input_from_any_start():
     assert detector.output == pytest.approx(0.9, abs=1e-9)
 
 
+def ladder_response(r1, c1, r2, c2, frequency):
+    """Voltages at C1 and C2 and the current drawn, for 1 V at the pin."""
+    s = 2j * math.pi * frequency
+    load = s * c1 + 1 / (r2 + 1 / (s * c2))
+    mid = (1 / r1) / (1 / r1 + load)
+    return mid, mid / (1 + s * r2 * c2), (1 - mid) / r1
+
+
+@pytest.mark.parametrize("frequency", [5e6, 10e6, 15e6])
+def test_detector_parts_known_answer(frequency):
+    parts = {"r1": 1998.0, "c1": 4.30e-12, "r2": 19970.0, "c2": 0.40e-12}
+    found = loops.detector_parts(frequency, *ladder_response(*parts.values(), frequency))
+    for key, value in parts.items():
+        assert found[key] == pytest.approx(value, rel=1e-6)
+
+
+def test_detector_parts_tell_a_doubled_capacitor():
+    found = loops.detector_parts(10e6, *ladder_response(2e3, 8.6e-12, 2e4, 0.4e-12, 10e6))
+    assert found["c1"] == pytest.approx(8.6e-12, rel=1e-6)
+    assert found["c2"] == pytest.approx(0.4e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda mid, output, drawn: (output, mid, drawn),             # capacitors swapped
+    lambda mid, output, drawn: (mid, output, -drawn),            # current of the wrong sign
+    lambda mid, output, drawn: (mid, output.conjugate(), drawn), # lagging turned leading
+    lambda mid, output, drawn: (mid, complex("nan"), drawn),
+    lambda mid, output, drawn: (mid, 0, drawn),
+])
+def test_detector_parts_reject_a_garbled_response(garble):
+    response = ladder_response(1998.0, 4.30e-12, 19970.0, 0.40e-12, 10e6)
+    with pytest.raises(ValueError):
+        loops.detector_parts(10e6, *garble(*response))
+
+
 # COMPARATOR
 
 @pytest.mark.parametrize("difference, offset, q", [

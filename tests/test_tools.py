@@ -105,3 +105,77 @@ def test_plot_eye_missing_or_garbled_record_fails(tmp_path):
     (tmp_path / "model.json").write_text(json.dumps(record))
     assert run_tool(ROOT / "tools" / "plot_eye.py", "model", tmp_path, "tt", *outputs).returncode != 0
     assert not outputs[0].exists() or not outputs[1].exists()
+
+
+# CORNER DECKS
+
+DECK = """title
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../spice/clkrx.spice
+.param vdd=1.8
+.param duty_in=0.5
+.end
+"""
+
+LIMITS = """[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 1.71
+temp = 85
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "crossed"
+process = "ss"
+vdd = 1.71
+temp = 85
+res = "high"
+cap = "low"
+"""
+
+
+def corner_deck(tmp_path, deck, corner, *args):
+    (tmp_path / "deck.sp").write_text(deck)
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    return run_tool(ROOT / "tools" / "corner_deck.py", tmp_path / "deck.sp", corner,
+                    "--limits", tmp_path / "limits.toml", *args)
+
+
+def test_corner_deck_slow_corner(tmp_path):
+    result = corner_deck(tmp_path, DECK, "ss", "--param", "duty_in=0.45")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == "title"
+    assert not any(line.startswith(".lib") for line in lines)
+    for name in ("parameters_fet_ss", "parameters_res_high", "parameters_cap_high", "corners/ss.spice",
+                 "res_high__cap_high.spice", "res_high__cap_high__lin.spice"):
+        assert sum(name in line for line in lines) == 1, name
+    assert ".temp 85" in lines and ".param vdd=1.71" in lines and ".param duty_in=0.45" in lines
+    assert f".include {ROOT / 'spice'}/clkrx.spice" in lines
+
+
+def test_corner_deck_typical_corner_takes_nominal_passives(tmp_path):
+    result = corner_deck(tmp_path, DECK, "tt")
+    assert result.returncode == 0, result.stderr
+    assert "parameters_res_nom" in result.stdout and "res_typical__cap_typical.spice" in result.stdout
+    assert ".temp 27" in result.stdout.splitlines()
+
+
+@pytest.mark.parametrize("deck, corner, args", [
+    (DECK, "sf", ()),                                           # no such corner
+    (DECK, "crossed", ()),                                      # res and cap apart
+    (DECK.replace(".lib", "* .lib"), "ss", ()),                 # no model line
+    (DECK.replace(".param vdd=1.8\n", ""), "ss", ()),           # no supply parameter
+    (DECK, "ss", ("--param", "edge=50p")),                      # parameter not in the deck
+    (DECK, "ss", ("--param", "duty_in")),                       # garbled parameter
+])
+def test_corner_deck_fails(tmp_path, deck, corner, args):
+    result = corner_deck(tmp_path, deck, corner, *args)
+    assert result.returncode != 0 and not result.stdout
