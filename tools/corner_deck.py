@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 
 import argparse
+import os
 import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path("/opt/pdk/sky130A/libs.tech/combined")
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 LIB_LINE = re.compile(r"^\.lib\s+\S*sky130\.lib\.spice\s+tt\s*$", re.MULTILINE)
 RESCAP = {"low": "low", "high": "high", None: "typical"}
 
