@@ -4,11 +4,17 @@
 
 ## DCC loop closed in one transient
 
-benches/dcc_closed.sp closes the DCC loop in one 1.5 µs transient at tt: the clock from the 50 ohm source through clkrx, dcc_delay and clkbuf with the mux slices, the retimer and the divider on it, duty_detect and a StrongARM, with rtl/dcc_loop.sv in Icarus through d_cosim on a bench word clock. The detector starts from its operating point, with no preset, so every decision is taken 62.5 ns after the code that it judges, as on the part. The deck prints the code and the comparator's answer at each strobe, and benches/replay.py replays those answers into the RTL on its own.
+benches/dcc_closed.sp closes the DCC loop in one transient: the clock from the 50 ohm source through clkrx, dcc_delay and clkbuf with the mux slices, the retimer and the divider on it, duty_detect and a StrongARM, with rtl/dcc_loop.sv in Icarus through d_cosim on a bench word clock. The detector starts from its operating point, with no preset, so every decision is taken 62.5 ns after the code that it judges, as on the part. The deck prints the code and the comparator's answer at each strobe, and benches/replay.py replays those answers into the RTL on its own.
 
-| Input duty | Decisions | Final code | done / fail | Duty of ck_mux − ckb_mux at 1.49 µs | Replay mismatches | CPU |
-|---|---|---|---|---|---|---|
-| 45% | 14 | 98 | 1 / 0 | 49.81% | 0 | 2969 s |
-| 55% | 14 | 28 | 1 / 0 | 50.00% | 0 | 2967 s |
+The target runs tt and ss, each for 45 % and 55 % inputs, with one ngspice run a case. tools/corner_deck.py writes each case's deck with the corner's models, temperature and supply as signoff/lane.limits.toml gives them (ss is 1.71 V, 85 °C, res and cap high). The transient lasts 2 µs, which holds 19 strobes. A case can be run alone, for example `make sweep SWEEP_CORNERS=ss SWEEP_DUTIES=0.45`.
 
-The two runs were started by hand with the commands of the `sweep` target, in parallel, in a copy of the working tree whose netlists, deck and RTL are those of commit 5d67e73 (its spice/dcc_delay.spice lacked two comment lines). The 45% run took the same 13 codes as the dcc bench's trim search at tt, 45% in the `.ci/run` of commit 4daed89 (end codes, SAR to 98, then 99 and back to 98), and a 14th decision as it went on tracking, so the preset of the trim search and the detector's own settling lead the loop to the same place. The estimate of about 15 CPU minutes for such a run was low by a factor of three.
+| Corner | Input duty | Run | Decisions | Done at | Code at the end | done / fail | Duty of ck_mux − ckb_mux at the end | Replay mismatches | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 45% | 1.5 µs, 5d67e73 | 14 | code 98 | 98 | 1 / 0 | 49.81% | 0 | 2969 s |
+| tt | 55% | 1.5 µs, 5d67e73 | 14 | code 28 | 28 | 1 / 0 | 50.00% | 0 | 2967 s |
+| ss | 45% | 2 µs, ae6a747 | 19 | decision 12, code 99 | 100 | 1 / 0 | 50.06% | 0 | 1577 s |
+| ss | 55% | 2 µs, ae6a747 | 19 | decision 12, code 27 | 28 | 1 / 0 | 50.06% | 0 | 1625 s |
+
+The tt runs were started by hand with the commands of the `sweep` target of that time, in parallel, in a copy of the working tree whose netlists, deck and RTL are those of commit 5d67e73 (its spice/dcc_delay.spice lacked two comment lines). The 45% run took the same 13 codes as the dcc bench's trim search at tt, 45% in the `.ci/run` of commit 4daed89 (end codes, SAR to 98, then 99 and back to 98), and a 14th decision as it went on tracking. The tt cases have not been run with the 2 µs deck.
+
+The ss runs are `make sweep SWEEP_CORNERS=ss SWEEP_DUTIES=0.45` and the same with 0.55, started together on commit ae6a747 on 2026-12-21. CPU is the user time of each ngspice run. Both runs reached done at decision 12 after one move and its reversal, and then went on tracking between two codes, so the code at 2 µs is one above the code at done. The first 13 codes and decisions of each are those of the dcc bench's trim search at ss for the same input (`signoff sim signoff/lane.toml dcc --corner ss --at duty_in=0.45`, and 0.55 with `--samples 0`, 2026-12-21): 0, 127, 64, 96, 112, 104, 100, 98 and 99 for 45%, and 0, 127, 64, 32, 16, 24, 28, 26 and 27 for 55%, then the same tracking. So the trim search's preset and the detector's own settling lead the loop to the same place at ss as well.
