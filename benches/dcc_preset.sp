@@ -260,8 +260,8 @@ end
 
 * FIGURES
 * The drift over the last 16 periods is added to the error. The detector's
-* slower pole is under 18 ns at every corner, so that drift exceeds what is
-* still left to settle.
+* slower pole is 15 ns at ss and faster elsewhere, so over 16 periods what is
+* left falls by more than half and the drift exceeds it.
 let error_v = abs(at_preset - at_settled)
 let drift_v = abs(at_settled - at_before)
 let preset_error_mv = 1000*(error_v + drift_v)
