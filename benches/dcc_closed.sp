@@ -141,7 +141,7 @@ end
 
 * END STATE
 * A failed measure keeps its last value, so each starts at -1 and a run that
-* ends short fails here.
+* ends short fails here. A low level reads a few microvolts below zero.
 let missed = 0
 let code_now = 0
 let weight = 1
@@ -149,7 +149,7 @@ let bit = 0
 while bit < 7
   let level = -1
   meas tran level find v(code$&bit) at=1999n
-  if level < 0
+  if level < -0.5
     let missed = missed + 1
   end
   if level > vmid
@@ -161,22 +161,24 @@ end
 let done_level = -1
 let fail_level = -1
 let cross1 = -1
-let fall1 = -1
-let cross2 = -1
+let high_time = -1
+let period_time = -1
 meas tran done_level find v(done) at=1999n
 meas tran fail_level find v(fail) at=1999n
+* A time measured near 2 us keeps seven digits, 1 ps, so the high phase and
+* the period are taken as differences by trig and targ.
 let dck = v(ck_mux) - v(ckb_mux)
 meas tran cross1 when dck=0 rise=1 td=1990n
-meas tran fall1 when dck=0 fall=1 td=$&cross1
-meas tran cross2 when dck=0 rise=1 td=$&fall1
-if done_level < 0 or fail_level < 0 or cross1 < 0 or fall1 < 0 or cross2 < 0
+meas tran high_time trig dck val=0 rise=1 td=1990n targ dck val=0 fall=1 td=$&cross1
+meas tran period_time trig dck val=0 rise=1 td=1990n targ dck val=0 rise=2 td=1990n
+if done_level < -0.5 or fail_level < -0.5 or cross1 < 0 or high_time < 0 or period_time < 0
   let missed = missed + 1
 end
 if missed > 0
   echo "dcc_closed: $&missed end-state measures failed"
   quit 1
 end
-let duty_pct = 100*(fall1 - cross1)/(cross2 - cross1)
+let duty_pct = 100*high_time/period_time
 let done_bit = 0
 if done_level > vmid
   let done_bit = 1
