@@ -22,7 +22,7 @@ The rl bench closes the termination loop in transistors as one transient with te
 
 The dcc bench closes the DCC loop in transistors within one sample: the clock path from the 50 ohm source through clkrx, dcc_delay and clkbuf with the three mux slices, the retimer and the divider on it, the detector and a StrongARM. Each strobe is two short transients at the code. The first finds the means of ck_mux and ckb_mux over one period and the first section's time constant from its slope. The second presets the detector to the settled value that those give and strobes once. The deck prints every decision, and a post script replays them into rtl/dcc_loop.sv in Icarus and counts the strobes at which the RTL would have applied another code. A full search is 13 strobes (two end codes, seven SAR bits, four tracking decisions).
 
-The dcc_preset bench holds that preset against a detector that has settled on the real clocks for 64 periods at a code near the trip point. The preset at the strobe is within 1.76, 2.34 and 3.06 mV of the settled detector at tt, ss and ff, against half a DCC step (3.6 mV) at the detector (DCC preset against a settled detector). The transient of the whole loop at ss, with the detector settling on its own between strobes, takes the same codes and decisions as the trim search (Longer sweeps).
+The dcc_preset bench holds that preset against a detector that has settled on the real clocks for 64 periods at a code near the trip point. The preset at the strobe is within 1.76, 2.34 and 3.06 mV of the settled detector at tt, ss and ff, against half a DCC step (3.6 mV) at the detector (DCC preset against a settled detector). The transients of the whole loop at tt and ss, with the detector settling on its own between strobes, take the same codes and decisions as the trim search (Longer sweeps).
 
 ## Loops on the model
 
