@@ -515,3 +515,35 @@ copy, and failed there.
      - Logic cases term_swap_stuck (fails on the second strobe; with the
        end strobes in one orientation, in a copy, the loop reports done),
        term_timeout and timeout_zero.
+   * - 39
+     - The DCC preset check confirmed itself: dcc_preset_error compared
+       the detector at the strobe, 1.19 ns after its preset, with the
+       clock means that made the preset.
+     - serious
+     - The row reads the dcc_preset bench: a code near the trip point,
+       the dcc bench's preset, and one 51 ns run in which the detector
+       settles on the real clocks. The error is the preset at the strobe
+       against the settled difference at the same phase, plus the drift
+       of the last 16 periods.
+     - dcc_preset_error at every corner (doc/notes/dcc-preset-check.md).
+   * - 40
+     - The model bench closed the RTL's loops around a detector with the
+       time constants of tt at every corner, so its loops never saw the
+       slower detector of ss.
+     - minor
+     - An AC run of duty_detect with the StrongARM's gates, from the
+       corner's netlist, gives r1, c1, r2 and c2 at each corner; fits at
+       5, 10 and 15 MHz must agree within 3 %.
+     - The model bench at every corner (loop_failures), with the DCC
+       codes of every closed-loop case unchanged from the tt parts;
+       tests/test_lane_detector.py.
+   * - 41
+     - The only closed-loop DCC transient ran at tt, while the loop
+       leaves 62.5 ns after a code step and the detector needs 83 ns at
+       ss to settle to 1 %.
+     - minor
+     - `make sweep` runs the 2 µs closed-loop transient at tt and ss for
+       45 % and 55 % inputs, with the corners of the locked limits.
+     - doc/sweeps.md: at ss both inputs reach done at decision 12
+       (codes 99 and 27) with no replay mismatch, on the codes and
+       decisions of the dcc bench's trim search at ss.
