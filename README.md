@@ -14,27 +14,30 @@ The FFE taps have no back channel. Their codes come from the lane's own statisti
 
 ## Results
 
-All figures are from the schematic netlists (no block is drawn yet) and were made by the sign-off run of `.ci/run` on a clean clone of commit fd877d1 (`signoff run signoff/lane.toml`), unless a row says otherwise. That run ended SIGNOFF OPEN: every failing item is on signoff/pending, and every other row was met. doc/results.md holds every row of that run by corner. The whole `.ci/run` took 1662 s on this machine's 8 cores (doc/cpu-budget.md). "Own" marks the project's own rows; the others are the specification's, some of which it sets at one corner only.
+All figures are from the schematic netlists (no block is drawn yet) and were made by the sign-off run of `.ci/run` on a clean clone of commit 4305985 (`signoff run signoff/lane.toml`, 2026-12-21), unless a row says otherwise. That run ended SIGNOFF OPEN: every failing item is on signoff/pending, and every other row was met. doc/results.md holds every row of that run by corner. The whole `.ci/run` took 1365 s on this machine's 8 cores (doc/cpu-budget.md). "Own" marks the project's own rows; the others are the specification's, some of which it sets at one corner only.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | PRBS7 through the 15 dB cable, errors in 130 bits | 0 | 0 | 0 | 0 |
-| Far-end eye height, 0 V slicer, best phase (mV) | 171.5 | 160.9 | 172.5 | ≥ 40 at ss |
-| Far-end eye width at 0 V (UI) | 0.860 | 0.850 | 0.854 | ≥ 0.45 at ss |
-| Model's deterministic eye against the transistors (%) | 2.14 | 4.64 | 2.87 | ≤ 20 |
+| Far-end eye height, 0 V slicer, best phase (mV) | 171.1 | 160.9 | 172.5 | ≥ 40 at ss |
+| Far-end eye width at 0 V (UI) | 0.860 | 0.850 | 0.858 | ≥ 0.45 at ss |
+| Model's deterministic eye against the transistors (%) | 1.91 | 4.63 | 2.87 | ≤ 20 |
 | Statistical eye height at 1e-12, model estimate (mV) | 114.5 | 82.5 | 131.3 | ≥ 0 (own) |
 | Statistical eye width at 1e-12, model estimate (UI) | 0.656 | 0.555 | 0.700 | |
 | Eye width at 1e-12 over the 18 dB cable, model estimate (UI) | 0.562 | 0.403 | 0.644 | ≥ 0.3 (stretch) |
-| Lane power, clock buffers included (mW) | 58.33 | 50.76 | 67.40 | ≤ 140 at tt |
-| Lane supply ripple at the decap, 1 nH bond wires (mVpp) | 4.87 | 4.47 | 6.08 | ≤ 36 (own) |
+| Lane power, clock buffers included (mW) | 58.35 | 50.78 | 67.43 | ≤ 140 at tt |
+| Lane supply ripple at the decap, 1 nH bond wires (mVpp) | 4.86 | 4.47 | 6.08 | ≤ 36 (own) |
 | Launch swing into 100 ohm, taps off (mVppd) | | 585.7 | | ≥ 500 at ss |
 | De-emphasis at post code 31 (dB) | 12.01 | 11.98 | 12.04 | ≥ 9 |
 | Largest de-emphasis step (dB) | 0.503 | 0.496 | 0.508 | ≤ 1.2 |
 | Smallest de-emphasis step (dB) | 0.343 | 0.345 | 0.342 | ≥ 0 |
 | Return loss to 1.28 GHz after the termination loop (dB) | −16.4 | −17.1 | −15.7 | ≤ −10 |
 | Termination after the loop in transistors, from 50 ohm (%) | 0.41 | 0.64 | 0.28 | ≤ 3 (own) |
+| The same, worst of 16 fixed-seed mismatch samples of the loop at tt, no loop failed (%) | 0.73 | | | ≤ 3 (own) |
+| Comparator input at a strobe of the loop's transient against its operating point, after a code step, after a swap (µV) | 5, 5 | 11, 3 | 0.5, 3 | ≤ 500 (own) |
+| Replica half leg's step over a code step, farthest from one half | 0.509 | 0.509 | 0.509 | 0.4 to 0.6 (own) |
 | Duty error of ck_mux − ckb_mux after the DCC loop in transistors, worse of 45% and 55% inputs (%) | 0.176 | 0.147 | 0.186 | ≤ 1.5 |
-| The same in the mismatch run, worst of 10 fixed-seed samples at each input, tt (%) | 0.371 | | | ≤ 1.5 |
+| The same in the mismatch run, worst of 10 fixed-seed samples at each input, tt (%) | 0.286 | | | ≤ 1.5 |
 | Duty error added by clkrx, worst of 45, 50 and 55% inputs (%) | 0.36 | 0.89 | 0.06 | ≤ 2 (own) |
 | DCC correction at the nearer end code (%) | 10.15 | 11.20 | 9.07 | ≥ 8 (own) |
 | DCC correction at the farther end code (%) | 10.26 | 11.43 | 9.18 | ≤ 12 (own) |
@@ -46,25 +49,27 @@ All figures are from the schematic netlists (no block is drawn yet) and were mad
 | Duty detector settling to 1% of a 10% step (ns) | 64.4 | 83.1 | 48.7 | ≤ 100 (own) |
 | StrongARM offset, 3 sigma about the mean of 30 samples at tt, 0.9 V and 1.3 V common mode (mV) | 6.6, 8.4 | | | ≤ 15 (own) |
 | StrongARM decision, 1 mV past its offset (ns) | 0.63 | 0.77 | 0.52 | ≤ 2 (own) |
-| Drop across the termination replica (V) | 0.601 | 0.602 | 0.600 | ≥ 0.5 (own) |
+| DCC preset at the strobe against a detector settled on the clocks, near the trip point (mV) | 1.76 | 2.34 | 3.06 | ≤ 3.6 (own) |
+| Drop across the termination replica and REXT, the smaller (V) | 0.608 | 0.607 | 0.609 | ≥ 0.5 (own) |
 | Loops' decisions replayed into the RTL that gave another code (DCC, termination) | 0, 0 | 0, 0 | 0, 0 | 0 (own) |
-| RTL loops on the model with the corner's curves, failed of 5 closed-loop cases | 0 | 2 | 2 | 0 (own, pending) |
-| Logic bench cases in Icarus, failed of 16; unknown outputs after reset | 0; 0 | | | 0 at tt |
+| RTL loops on the model with the corner's curves, failed of 10 closed-loop cases | 0 | 0 | 0 | 0 (own) |
+| Logic bench cases in Icarus on the tt, ss and ff curves, failed of 48; unknown outputs after reset | 0; 0 | | | 0 at tt |
 | Tap headroom, all codes full: least VGS margin of an off device (mV) | 127 | 76 | 175 | ≥ 0 (own) |
 | Mux slice time constant (ps) | 44.9 | 51.6 | 40.2 | ≤ 60 (own) |
 | Mux slice gate high (V) | 1.275 | 1.271 | 1.276 | 1.25 to 1.3 (own) |
-| Bias start-up from a supply ramp, reference over its operating point | 1.000 | 1.000 | 1.000 | 0.99 to 1.01 (own) |
+| Bias start-up from a supply ramp (DC sweep, 2 µs and 100 µs), reference over its working point | 1.000 | 1.000 | 1.000 | 0.99 to 1.01 (own) |
+| The same on 10 fixed-seed mismatch samples, and at −40 and 85 °C, tt | 1.000; 1.000, 1.000 | | | 0.99 to 1.01 (own) |
 | Word-port cases in Icarus (failed of 16) | 0 | | | 0 (own) |
 
 At the crossings that the locked corners do not reach, the same run holds clkrx at ss and −40 °C (worst duty error 1.03%), the mux gate high there (1.279 V) and at ff, 1.71 V and 85 °C (1.266 V), the taps' off-device margin at ff, 1.71 V and 85 °C (37 mV on main), and the divider at the DCC end codes at ss and −40 °C (no failed run). The DCC range at the passives crossings is in doc/notes/crossed-corners.md (runs outside CI).
 
-The loop_failures misses are the two cases with the plan's ±15 mV comparator offset: the termination loop's pair at one trial code ties and the loop stops there, one code below the nearest, 3.5% from 50 ohm at ss and 4.2% at ff. The same cases pass at tt in the model bench and in the logic bench, and the DCC cases pass at every corner. The measured offset is smaller: 6.6 and 8.4 mV 3 sigma at 0.9 and 1.3 V, with means of −0.6 and −0.2 mV.
+The termination loop searches the replica's half codes once with the comparator's inputs straight and once swapped, and applies the termination code nearest the centre of the two flip codes, where the offset cancels. The closed-loop cases run with ±15 and ±10 mV of comparator offset and with offsets and sink errors that end the two searches one half code apart, on each corner's curves in the model bench and on the tt, ss and ff curves in the logic bench. The bias core's start-up releases on a copy of a PNP's current, so no amplifier offset leaves the core at a second operating point (doc/notes/bias-false-operating-point.md).
 
-The model states its assumptions in every report: 1 ps rms random jitter, 1 mV rms noise at the receiver, and the even/odd UI difference of the corner's DCC code. Its figures are estimates. doc/plots/eye_ss.png and doc/plots/bathtub_ss.png are from the run of e5cb939 (tools/plot_eye.py), before the loops chose the codes. doc/plots/training_tt.png shows the codes against strobe of the DCC loop (45% input) and the termination loop in transistors at tt in the run of 4daed89 (tools/plot_training.py).
+The model states its assumptions in every report: 1 ps rms random jitter, 1 mV rms noise at the receiver, and the even/odd UI difference of the corner's DCC code. Its figures are estimates. doc/plots/eye_ss.png and doc/plots/bathtub_ss.png are from the run of e5cb939 (tools/plot_eye.py), before the loops chose the codes. doc/plots/training_tt.png shows the codes against strobe of the DCC loop (45% input) and the termination loop in transistors at tt in the run of 4305985 (tools/plot_training.py).
 
 ## Codes trained at each corner
 
-The lane and model benches find every code at run time, at their corner, and print them. In the run of fd877d1:
+The lane and model benches find every code at run time, at their corner, and print them. In the run of 4305985:
 
 | Code | tt | ss | ff | Source |
 |---|---|---|---|---|

@@ -118,6 +118,29 @@ What was tried and not kept:
 
 The dcc bench would gain most from a warm operating point for its strobe pass, which is the same circuit as its first pass with the detector preset. That needs every node of the netlist named in the deck, which a drawn block's extraction would change. It is left for the calibration repairs. The bias core's false operating point, which made the choice of solver matter, is gone since the start-up repair.
 
+## After the calibration repairs
+
+`.ci/run` on a clean clone of commit 4305985 with an empty HOME (started at 22:12 on 2026-12-21) took 1365 s in all: spec 1102 s, faults 220 s, and the spec stage's runs added up to 7,864 s. Two closed-loop DCC transients of `make sweep` ran on the machine beside it for about its first quarter hour.
+
+| Bench | Runs | Sum (s) | Slowest run (s) | Before the repairs, sum (s) |
+|---|---|---|---|---|
+| dcc | 26 | 2822 | 165 (ff, 55 %) | 3538 |
+| dcc_sweep | 3 | 1203 | 545 (ff) | 1301 |
+| lane | 3 | 820 | 318 (ff) | 1325 |
+| model | 3 | 664 | 262 (ff) | 934 |
+| dcc_preset (new) | 3 | 264 | 102 (ff) | |
+| term_loop (new) | 16 | 159 | 12 | |
+| bias_startup | 15 | 118 | 12 | 47 (3 runs) |
+| rl | 3 | 83 | 46 (ff) | 71 |
+| logic | 1 | 36 | | |
+| the other eleven benches | 74 | 1697 | | |
+
+The repairs added 494 s of new runs, against the 300 s that the plan set aside: dcc_preset's three runs (264 s), the 16 mismatch samples of the termination loop (159 s) and the bias start-up's mismatch samples, temperatures and 100 µs ramps (71 s more than the three runs before). rl became cheaper, because its loop is a small transient of its own and the driver only takes an operating point and an AC run.
+
+The lane's transient took 119, 97 and 126 s at tt, ss and ff, against 218, 175 and 256 s in the run of fd877d1. The bias cell is not the cause: the tt lane deck of this run with the old and the new bias cell, side by side, took 91 and 97 CPU s. No other change reached the lane deck, so we take the spread between the two whole runs for load on the machine, which this page cannot separate.
+
+The sum (7,864 s against 5,000 s) and the longest run (dcc_sweep at ff, 545 s against 400 s) are still missed. The lane at ff (318 s) is now under 400 s.
+
 ## Faults stage
 
-Four faults share the eight cores, two each. In the after run the faults stage took 351 s: the retime fault's one lane at tt, the post-MSB fault's deemph at three corners, the start-up fault's bias_startup at three and the logic fault's logic bench. The layout fault will make it five faults with one core each, which leaves the retime fault's one lane run as the longest.
+Four faults share the eight cores, two each. In the after run the faults stage took 351 s, and 220 s in the run of 4305985: the retime fault's one lane at tt, the post-MSB fault's deemph at three corners, the start-up fault's bias_startup at its corners, samples and temperatures, and the logic fault's logic bench. The layout fault will make it five faults with one core each, which leaves the retime fault's one lane run as the longest.
