@@ -65,7 +65,7 @@ At the crossings that the locked corners do not reach, the same run holds clkrx 
 
 The termination loop searches the replica's half codes once with the comparator's inputs straight and once swapped, and applies the termination code nearest the centre of the two flip codes, where the offset cancels. The closed-loop cases run with ±15 and ±10 mV of comparator offset and with offsets and sink errors that end the two searches one half code apart, on each corner's curves in the model bench and on the tt, ss and ff curves in the logic bench. The bias core's start-up releases on a copy of a PNP's current, so no amplifier offset leaves the core at a second operating point (doc/notes/bias-false-operating-point.md).
 
-The model states its assumptions in every report: 1 ps rms random jitter, 1 mV rms noise at the receiver, and the even/odd UI difference of the corner's DCC code. Its figures are estimates. doc/plots/eye_ss.png and doc/plots/bathtub_ss.png are from the run of e5cb939 (tools/plot_eye.py), before the loops chose the codes. doc/plots/training_tt.png shows the codes against strobe of the DCC loop (45% input) and the termination loop in transistors at tt in the run of 4305985 (tools/plot_training.py).
+The model states its assumptions in every report: 1 ps rms random jitter, 1 mV rms noise at the receiver, and the even/odd UI difference of the corner's DCC code. Its figures are estimates. doc/plots/eye_ss.png (the lane bench at ss, transistors, with the model's contour) and doc/plots/bathtub_ss.png (the model bench at ss) are from the run of 4305985 (tools/plot_eye.py). doc/plots/training_tt.png shows the codes against strobe of the DCC loop (45% input) and the termination loop in transistors at tt in the run of 4305985 (tools/plot_training.py).
 
 ## Codes trained at each corner
 
