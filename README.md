@@ -92,13 +92,13 @@ The tests: `make test`.
 ```
 make lane CORNER=ss     # the model trains the taps, then the transistor lane carries 130 PRBS7 bits at one corner
 make train CORNER=ss    # the model bench alone: the trained codes, the statistical eye and the 18 dB figure
-make eye CORNER=ss      # make train, then plots of the statistical eye and the bathtub in build/plots
-make logic              # the logic bench: both loops closed around the model in Icarus, 16 cases
-make sweep              # the DCC loop closed in one 1.5 us transient at tt, RTL through d_cosim, 45% and 55% inputs
+make eye CORNER=ss      # make train, then plots of the statistical eye and the bathtub in build/plots, made even when a row is missed
+make logic              # the logic bench: both loops closed around the model in Icarus, 48 cases on the tt, ss and ff curves
+make sweep              # the DCC loop closed in one 2 us transient at tt and ss, RTL through d_cosim, 45% and 55% inputs (doc/sweeps.md)
 make datasheet RUN=...  # doc/results.md from the last whole sign-off run, naming it
 ```
 
-`make lane` prints the error count, the bits compared, the eye, the model's figures and the codes, and signoff's lines say whether each figure came from the schematic or an extracted layout. `make logic` prints failures, reset_unknowns and one line a case, on the curves typed into tests/cases/logic_curves_tt.json from named block runs. `make pnr` and `make layout` name parts that are not built yet and fail with a message that says so.
+`make lane` prints the error count, the bits compared, the eye, the model's figures and the codes, and signoff's lines say whether each figure came from the schematic or an extracted layout. `make logic` prints failures, reset_unknowns and one line a case, on the curves in tests/cases/logic_curves_tt.json, logic_curves_ss.json and logic_curves_ff.json, which tools/curves_case.py wrote from named model-bench runs. `make eye` exits non-zero when the model run misses a row, after it has made the plots. `make pnr` and `make layout` name parts that are not built yet and fail with a message that says so.
 
 ## Sign-off
 
