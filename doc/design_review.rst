@@ -547,3 +547,16 @@ copy, and failed there.
      - doc/sweeps.md: at ss both inputs reach done at decision 12
        (codes 99 and 27) with no replay mismatch, on the codes and
        decisions of the dcc bench's trim search at ss.
+   * - 42
+     - An end code can stop the word clock on a mismatched part: at ss
+       with a 45 % input, code 0 left no high phase at ck_mux in one of
+       ten mismatch samples, and the divider miscounted, so the DCC end
+       check would stop the clock that counts its own time-out. The
+       nominal part keeps 250 ps there, and the other samples 200 to
+       251 ps.
+     - serious
+     - Open: an end check at codes that keep the phase inside the
+       divider's range with margin for mismatch, or a DCC span at ss that
+       does so at the end codes.
+     - Pending as dcc_end_code_mismatch; dcc_ends on 10 mismatch
+       samples at ss, outside CI (doc/notes/dcc-end-code-mismatch.md).
