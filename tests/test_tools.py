@@ -24,8 +24,9 @@ def test_bench_cpu_reads_cpu_and_wall(tmp_path):
     (deck / "run.log").write_text("launch_mvppd = 580\n")
     result = run_tool(ROOT / "tools" / "bench_cpu.py", tmp_path)
     assert result.returncode == 0
-    assert "1234.5  cpu" in result.stdout
-    assert "swing" in result.stdout and "wall" in result.stdout
+    lines = result.stdout.splitlines()
+    assert any(line.split()[:2] == ["lane", "tt"] and line.split()[2:] == ["1234.5", "cpu"] for line in lines)
+    assert any(line.split()[:2] == ["swing", "ss"] and line.split()[-1] == "wall" for line in lines)
 
 
 def test_bench_cpu_missing_folder_fails(tmp_path):
@@ -37,6 +38,65 @@ def test_bench_cpu_run_without_deck_fails(tmp_path):
     deck.mkdir(parents=True)
     (deck / "run.log").write_text("launch_mvppd = 580\n")
     assert run_tool(ROOT / "tools" / "bench_cpu.py", tmp_path).returncode != 0
+
+
+def reference_file(folder, name, seconds):
+    path = folder / name
+    path.write_text(f"reference_cpu_s = {seconds}\n")
+    return path
+
+
+def test_bench_cpu_units_of_the_reference(tmp_path):
+    lane = tmp_path / "spec" / "lane" / "tt"
+    lane.mkdir(parents=True)
+    (lane / "command.log.cmd").write_text("cd x && python3 benches/lane.py\n")
+    (lane / "command.log").write_text("cpu_s = 1234.5\n")
+    model = tmp_path / "spec" / "model" / "tt"
+    model.mkdir(parents=True)
+    (model / "command.log.cmd").write_text("cd x && python3 benches/lane.py\n")
+    (model / "command.log").write_text("cpu_s = 617.25\n")
+    start = reference_file(tmp_path, "start.txt", 55.0)
+    end = reference_file(tmp_path, "end.txt", 68.45)
+    result = run_tool(ROOT / "tools" / "bench_cpu.py", tmp_path, start, end)
+    assert result.returncode == 0, result.stderr
+    # one unit is the mean of the two timings, 61.725 s
+    assert "one unit = 61.7 s" in result.stdout
+    assert "1234.5    20.00  cpu" in result.stdout
+    assert "617.2    10.00  cpu" in result.stdout
+    assert "total 1851.8 s, 30.00 units" in result.stdout
+    # the larger bench first in the sums by bench
+    by_bench = result.stdout.split("by bench:")[1]
+    assert by_bench.index("lane") < by_bench.index("model")
+
+
+def test_bench_cpu_reference_timings_too_far_apart_fail(tmp_path):
+    (tmp_path / "spec" / "swing" / "ss").mkdir(parents=True)
+    deck = tmp_path / "spec" / "swing" / "ss"
+    (deck / "run.sp").write_text("* deck\n")
+    (deck / "run.log").write_text("launch_mvppd = 580\n")
+    for first, second in ((40.0, 60.0), (60.0, 40.0)):
+        start = reference_file(tmp_path, "start.txt", first)
+        end = reference_file(tmp_path, "end.txt", second)
+        result = run_tool(ROOT / "tools" / "bench_cpu.py", tmp_path, start, end)
+        assert result.returncode != 0 and "apart" in result.stderr
+
+
+@pytest.mark.parametrize("text", ["", "reference_cpu_s = \n", "reference_cpu_s = fast\n", "cpu_s = 61.7\n",
+                                  "reference_cpu_s = 0\n"])
+def test_bench_cpu_garbled_reference_fails(tmp_path, text):
+    deck = tmp_path / "spec" / "swing" / "ss"
+    deck.mkdir(parents=True)
+    (deck / "run.sp").write_text("* deck\n")
+    (deck / "run.log").write_text("launch_mvppd = 580\n")
+    (tmp_path / "start.txt").write_text(text)
+    assert run_tool(ROOT / "tools" / "bench_cpu.py", tmp_path, tmp_path / "start.txt").returncode != 0
+    assert run_tool(ROOT / "tools" / "bench_cpu.py", tmp_path, tmp_path / "missing.txt").returncode != 0
+
+
+def test_bench_cpu_reference_without_ngspice_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "bench_cpu.py"), "reference", str(tmp_path)],
+                            capture_output=True, text=True, cwd=ROOT, env={"PATH": str(tmp_path)})
+    assert result.returncode != 0 and "ngspice" in result.stderr
 
 
 def datasheet_run(folder, table="| Row | Limit |\n|---|---|\n", values="row,where,value,unit,netlist\nx,tt,1.5,mV,schematic\n"):
