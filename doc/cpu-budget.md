@@ -9,7 +9,13 @@ The figures below come from two whole runs on this machine, each with the machin
 
 Benches that were not touched moved between −45 % and +18 % from one run to the other (rl took 129 s before and 71 s after, bias_startup 46 s and 47 s), so a single bench's figure says little on its own. The before-and-after checks of single benches were therefore made side by side, both decks running at once.
 
-## Whole run
+## Reference units
+
+Machines differ by about 3.5 times per core, so `.ci/run` times a fixed deck, benches/cpu_reference.sp (a ring of 31 kit inverters at tt over 200 ns, about a minute), once before the build and once after the sign-off. tools/bench_cpu.py prints every run's CPU in seconds and in units of the mean of the two timings, with sums by bench, and fails when the two timings are more than 25% apart. The targets are 40% of the spec stage's runs of commit 963a74f on the same machine (dcc 35%, dcc_sweep 35%, lane and model together 50%, the rest 40%), 60% of its faults stage and 45% of its whole run. On this machine the deck took 58.9 and 64.9 CPU s with the machine otherwise idle, and 87.9 s with about 30 runs on its 8 cores, so a unit is only meaningful when both timings of a run agree.
+
+No bench has been cut against these targets yet, and no before-and-after pair of whole runs has been made: a run of 963a74f started here was stopped after its driver stage because other simulations loaded the machine.
+
+## Whole run (earlier targets)
 
 | Stage | 2990b41 in CI (as recorded) | 2990b41 here | fd877d1 here | Target |
 |---|---|---|---|---|
