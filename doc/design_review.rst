@@ -645,3 +645,13 @@ fault.
        with the mux drivers at 56/28 µm.
      - dcc_error 0.134 and 0.093 % at ss, div2 and dcc_ends at ss with no
        failed run, dcc_span 11.6 % at ss, in the `.ci/run` of fd83ea5.
+   * - 49
+     - The `.ci/run` of 963a74f took 6,339 s on an 8-core machine about
+       3.5 times slower per core than the one that set the budget, against
+       CI's limit of 7,200 s, and the runs still to come would take it past
+       that limit.
+     - serious
+     - Open: today's runs to 40% of their CPU by design, every check kept;
+       budgets in units of a reference deck timed inside each CI run.
+     - The reference deck and tools/bench_cpu.py's units in every
+       `.ci/run`; the cuts are pending (cpu_budget in signoff/pending).
