@@ -3,15 +3,16 @@ import os
 import re
 import resource
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from cadcabledrive import spice  # noqa: E402
+
 REFERENCE_DECK = ROOT / "benches" / "cpu_reference.sp"
 CPU_LINE = re.compile(r"^cpu_s\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 REFERENCE_LINE = re.compile(r"^reference_cpu_s = ([0-9.]+)$")
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 # The two timings of the reference deck in one CI run may differ by this much
 # before the run's units say nothing about the machine.
 REFERENCE_SPREAD = 0.25
@@ -43,17 +44,16 @@ def time_reference(folder):
     folder.mkdir(parents=True, exist_ok=True)
     deck = REFERENCE_DECK.read_text()
     deck = deck.replace("/opt/pdk/", os.environ.get("PDK_ROOT", "/opt/pdk").rstrip("/") + "/")
-    (folder / "cpu_reference.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     if shutil.which("ngspice") is None:
         raise SystemExit("bench_cpu: ngspice is missing")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / "cpu_reference.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "cpu_reference.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    try:
+        text = spice.run(folder, "cpu_reference", deck)
+    except spice.SpiceError as error:
+        raise SystemExit(f"bench_cpu: the reference deck failed: {error}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = (folder / "cpu_reference.log").read_text(errors="replace")
-    if done.returncode != 0 or not re.search(r"^ten_periods\s+=\s+[0-9.]+e-0[89]", text, re.MULTILINE):
-        raise SystemExit(f"bench_cpu: the reference deck failed, see {folder / 'cpu_reference.log'}")
+    if not re.search(r"^ten_periods\s+=\s+[0-9.]+e-0[89]", text, re.MULTILINE):
+        raise SystemExit(f"bench_cpu: the reference deck measured no ten_periods, see {folder / 'cpu_reference.log'}")
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
