@@ -36,7 +36,8 @@ def run(run_dir, name, deck_text, timeout_s=3600):
     deck.write_text(deck_text)
     log = run_dir / f"{name}.log"
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,
+        # The deck is named from inside its own folder, so that a folder given relative to the caller works.
+        result = subprocess.run(["ngspice", "-b", deck.name], stdout=handle, stderr=subprocess.STDOUT,
                                 cwd=run_dir, timeout=timeout_s)
     text = log.read_text(errors="replace")
     if result.returncode != 0:

@@ -127,3 +127,12 @@ def test_origin_line_reads_the_file(tmp_path):
 def test_netlist_origin_refuses_a_netlist_without_subcircuits():
     with pytest.raises(ValueError):
         spice.netlist_origin("* nothing here\n")
+
+
+def test_run_in_a_folder_given_relative_to_the_caller(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    deck = ("* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.control\nset num_threads=1\nop\n"
+            "let level = v(b)\necho \"level $&level\"\nquit\n.endc\n.end\n")
+    (tmp_path / "runs").mkdir()
+    log = spice.run("runs", "divider", deck)
+    assert spice.echoed(log, "level", 1) == [[1.5]]
