@@ -89,12 +89,18 @@ xpadn txn pinn vdd 0 pad
 rload pinp pinn 100
 
 * TERMINATION REPLICA FOR THE TRIM SEARCH
-* the same cell, each side held 0.3 V below the supply
+* The same cell, each side held 0.3 V below the supply. Its code lines count through the 16
+* codes in the search's transient, 20 ns a code, and hold the code that the search picks in
+* the operating point.
 vrp rp 0 {vdd-0.3}
 vrn rn 0 {vdd-0.3}
+vr0 r0 0 dc 0 pulse(0 {vdd} 19.99n 20p 20p 19.98n 40n)
+vr1 r1 0 dc 0 pulse(0 {vdd} 39.99n 20p 20p 39.98n 80n)
+vr2 r2 0 dc 0 pulse(0 {vdd} 79.99n 20p 20p 79.98n 160n)
+vr3 r3 0 dc 0 pulse(0 {vdd} 159.99n 20p 20p 159.98n 320n)
 * the output stage with its slices, taps and bias lines off, so that only the termination
 * conducts at the pins
-xrep 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 t0 t1 t2 t3 0 0 0 0 0 0 rp rn vdd 0 txout
+xrep 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 r0 r1 r2 r3 0 0 0 0 0 0 rp rn vdd 0 txout
 
 * PROBE COPIES
 * The lane simulates the block's extracted netlist, whose devices are renumbered, so each pair
@@ -128,24 +134,30 @@ xcopy_pre_off pre_off_d pre_off_g pre_off_s 0 sky130_fd_pr__nfet_01v8_lvt w=66 l
 .control
 set num_threads=1
 
+* The ops at tt, ss and ff fail direct Newton and end in gmin stepping, so they start there.
+* KLU factors the matrix faster than Sparse.
+option noopiter klu
+
 * TRIM SEARCH
 * picks the code whose DC resistance is nearest 50 ohm per side, as the termination loop does against REXT
-op
-let vv = v(vdd)
+* The codes are stepped in one transient, as in the deemph bench, because an op per code starts
+* again from gmin stepping. Each current is read 19.5 ns into its code, and gear steps keep
+* trapezoidal ringing out of the settled levels.
+option method=gear
+tran 100p 320n 0 0.5n
+let vv = v(vdd)[0]
 set vvs = $&vv
 set best = -1
 set besterr = 1e9
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let x0 = $vvs * ($k - 2*floor($k/2))
-  let x1 = $vvs * (floor($k/2) - 2*floor($k/4))
-  let x2 = $vvs * (floor($k/4) - 2*floor($k/8))
-  let x3 = $vvs * floor($k/8)
-  alter vt0 dc = $&x0
-  alter vt1 dc = $&x1
-  alter vt2 dc = $&x2
-  alter vt3 dc = $&x3
-  op
-  let err = abs(0.3 / abs(i(vrp)) - 50)
+  let ts = ($k + 0.975) * 20e-9
+  let irep = 0
+  meas tran irep find i(vrp) at=$&ts
+  if irep = 0
+    echo "replica current at code $k not measured"
+    quit 1
+  end
+  let err = abs(0.3 / abs(irep) - 50)
   if err < $besterr
     set besterr = $&err
     set best = $k
@@ -163,6 +175,10 @@ alter vt0 dc = $&x0
 alter vt1 dc = $&x1
 alter vt2 dc = $&x2
 alter vt3 dc = $&x3
+alter vr0 dc = $&x0
+alter vr1 dc = $&x1
+alter vr2 dc = $&x2
+alter vr3 dc = $&x3
 
 * OPERATING POINT
 op
