@@ -127,6 +127,10 @@ xside 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 t0 t1 t2 t3 0 0 0 0 0 0 rp r
 .control
 set num_threads=1
 option noinit
+
+* Every op of this deck fails direct Newton at all three corners and ends in gmin stepping, so
+* it starts there. KLU factors the matrix faster than Sparse.
+option noopiter klu
 let vv = @vsup[dc]
 set vvs = $&vv
 
