@@ -28,7 +28,7 @@ rload pinp pinn 100
 * The operating point starts from the working state (tt values), because a plain op can land in a
 * false state of the core, and a ramp that lands there too would then pass against it. The
 * nodesets only start Newton there, and every corner, temperature and sample finds its own solution.
-* The transients start with uic and the sweep from 0 V, so the nodesets do not reach them.
+* The transients start with uic, so the nodesets do not reach them.
 .nodeset v(xdut.xbias.pgb)=0.48 v(xdut.xbias.bo)=0.67 v(xdut.xbias.bda)=0.68 v(xdut.xbias.bt)=1.23
 .nodeset v(xdut.xbias.na)=0.76 v(xdut.xbias.nb)=0.76 v(xdut.xbias.ta)=0.38 v(xdut.xbias.tb)=0.38
 .nodeset v(xdut.xbias.sx)=0.57 v(xdut.xbias.ct)=1.49 v(xdut.xbias.c1)=0 v(xdut.xbias.sv)={vdd}
@@ -49,18 +49,6 @@ set iop = $&i_op
 set vvs = $&vv
 echo "slice_ref_op_ua = $iop"
 echo "ref_pnp_ua = $&i_pnp"
-
-* SLOW RAMP
-* A DC sweep of the supply from zero, each point started from the last, as a ramp far slower than
-* the core. 36 steps of about 50 mV still end in the false state when the start-up lets go too early.
-let dv = vv / 36
-dc vsup 0 $vvs $&dv
-let n = length(v(vdd)) - 1
-let i_s = 1e6 * abs(@m.xdut.xbias.xp5.msky130_fd_pr__pfet_01v8[id][n])
-let v_s = v(vdd)[n]
-set islow = $&i_s
-echo "slow_ramp_end_v = $&v_s"
-echo "slice_ref_slow_ua = $islow"
 
 * FAST RAMP
 tran 20n 8u uic
@@ -83,6 +71,20 @@ set ilong = $&i_l
 echo "slice_ref_long_ua = $ilong"
 let i_slow = 1e6 * abs(@m.xdut.xbias.xp5.msky130_fd_pr__pfet_01v8[id])
 wrdata ramp_long.txt v(vdd) i_slow
+
+* SLOW RAMP
+* A 1 ms ramp, far slower than the core. A DC sweep cannot stand in for it, because with the
+* kit's ngbehavior=hsa every point of a sweep starts again from the first guess and the nodesets.
+alterparam tramp=1m
+reset
+save v(vdd) @m.xdut.xbias.xp5.msky130_fd_pr__pfet_01v8[id]
+tran 1u 1.006m uic
+meas tran i_end avg @m.xdut.xbias.xp5.msky130_fd_pr__pfet_01v8[id] from=1.004m to=1.006m
+let i_s = 1e6 * abs(i_end)
+let v_s = v(vdd)[length(v(vdd)) - 1]
+set islow = $&i_s
+echo "slow_ramp_end_v = $&v_s"
+echo "slice_ref_slow_ua = $islow"
 
 * the worst of the three ramps against the operating point, the one farthest from 1 either way
 let r_ramp = $iramp / $iop

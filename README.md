@@ -65,7 +65,7 @@ The mux slices, taps and termination are one drawn block, txout (layout/txout.tc
 | Tap headroom, all codes full: least VGS margin of an off device (mV) | 125 | 71 | 173 | ≥ 0 (own) |
 | Mux slice time constant (ps) | 51.4 | 59.6 | 45.4 | ≤ 60 (own) |
 | Mux slice gate high (V) | 1.277 | 1.277 | 1.276 | 1.25 to 1.3 (own) |
-| Bias start-up from a supply ramp (DC sweep, 2 µs and 100 µs), reference over its working point | 1.000 | 1.000 | 1.000 | 0.99 to 1.01 (own) |
+| Bias start-up from a supply ramp (2 µs, 100 µs and 1 ms), reference over its working point | 1.000 | 1.000 | 1.000 | 0.99 to 1.01 (own) |
 | The same on 10 fixed-seed mismatch samples, and at −40 and 85 °C, tt | 1.000; 1.000, 1.000 | | | 0.99 to 1.01 (own) |
 | Word-port cases in Icarus (failed of 16) | 0 | | | 0 (own) |
 

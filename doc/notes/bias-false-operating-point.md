@@ -22,7 +22,7 @@ Every tap and slice current was the same to the digits shown. `signoff sim signo
 
 ## Bench
 
-bias_startup compares the slice current after three ramps of the supply from zero with the operating point: a 2 µs ramp, a 100 µs ramp and a DC sweep in 36 steps, each point started from the last. The operating point starts from nodesets at the working state. A plain operating point can itself land in a false state (the old core reached 52 µA from the deck's own op with −0.5 mV of offset), and a ramp judged against it would then pass. The transients start with uic and the sweep from 0 V, so the nodesets do not reach them. The deck also prints Q1's current at the reference (ref_pnp_ua), which is 15 to 30 µA in the working state and under 1 µA in every false one met.
+bias_startup compares the slice current after three ramps of the supply from zero with the operating point: a 2 µs ramp, a 100 µs ramp and a 1 ms ramp. The 1 ms ramp replaced a DC sweep in 36 steps, which checked nothing (note "The slow ramp of the bias start-up bench"). The operating point starts from nodesets at the working state. A plain operating point can itself land in a false state (the old core reached 52 µA from the deck's own op with −0.5 mV of offset), and a ramp judged against it would then pass. The transients start with uic, so the nodesets do not reach them. The deck also prints Q1's current at the reference (ref_pnp_ua), which is 15 to 30 µA in the working state and under 1 µA in every false one met.
 
 The rows are bias_startup at the three corners, bias_startup_mismatch on 10 fixed-seed samples at tt, bias_startup_temp at −40 and 85 °C at tt (the slow and fast corners already sit at 85 and −40 °C), and bias_settle. The old core failed 5 of the 10 samples of this bench, so 10 samples let a core with that fault through with a chance of about 0.1 %. Fixed-seed samples reach only about 2 sigma, which the forced offsets below cover.
 
@@ -56,6 +56,6 @@ The dcc bench at tt (45 %, mismatch sample 2) had landed the old core in a false
 
 ## Faults
 
-tests/faults/bias_no_startup.patch leaves xsu out. On a clone with it applied, `signoff sim signoff/lane.toml bias_startup -j 2` (2026-12-21) failed every row: bias_startup at 0.090 (tt, 2 µs ramp), bias_startup_mismatch in 7 of 10 samples, bias_startup_temp at 0.094 and 0.136, and bias_settle at 6.0 to 6.1 µs. The operating point from the nodesets still found the working state. Without the start-up the DC sweep alone ended at the working state at every corner, so the transients are what catch that fault.
+tests/faults/bias_no_startup.patch leaves xsu out. On a clone with it applied, `signoff sim signoff/lane.toml bias_startup -j 2` (2026-12-21) failed every row: bias_startup at 0.090 (tt, 2 µs ramp), bias_startup_mismatch in 7 of 10 samples, bias_startup_temp at 0.094 and 0.136, and bias_settle at 6.0 to 6.1 µs. The operating point from the nodesets still found the working state. Without the start-up the DC sweep alone ended at the working state at every corner, so the transients are what catch that fault. The 1 ms ramp that replaced the sweep also ends at the working state without the start-up (116.555 µA at tt), so the 2 µs and 100 µs ramps still catch it.
 
 The old start-up, on the new bench in another clone, failed bias_startup at tt and ff (0.373 and 0.403), five of ten samples (0.218 to 0.241), bias_startup_temp at −40 °C (0.349) and bias_settle at every corner (3.7 to 6 µs).
