@@ -88,15 +88,11 @@ cb80 q80b 0 40f
 
 .control
 set num_threads=1
-op
-let vsup_level = v(vdd)
-let phase_level = v(nphase)
-let period_level = v(nperiod)
 setplot const
-let vhi = op1.vsup_level
+let vhi = @vsup[dc]
 let half = vhi/2
-let tclk = op1.period_level
-let goal = op1.phase_level - 2e-12
+let tclk = @vperiod[dc]
+let goal = @vphase[dc] - 2e-12
 let duty_a = 0.41
 let duty_b = 0.59
 let failures = 0
