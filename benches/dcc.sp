@@ -106,6 +106,9 @@ let tclk = 781.25e-12
 let strobe_at = 1.2e-9
 let settle_after = 1.3e-9
 let limit = 64
+let pass1_stop = 1
+let low_rail = 0.1*vhi
+let high_rail = 0.9*vhi
 
 let steps = 0
 let state = 0
@@ -152,18 +155,37 @@ while state < 4
   * last strobe left it, with the code sources altered in place and the strobe
   * (the vstb pulse with its delay at 100n) held off.
   alter @vstb[pulse] = [ 0 $&vhi 100n 100p 100p 12.4n 100n ]
+  delete all
   save v(ck_mux) v(ckb_mux) v(xdet.mid_p)
   * The period after the second rise of ck_mux ends by 2.63 ns at ss and code 0 with the
   * drawn block's clock load; a window past the run counts as a missed edge.
+  * From the second strobe on, the run pauses 40 ps after the last strobe's window
+  * ended. A pause leaves the time points before it as they were, but a resume does
+  * not continue with the same steps, so a window that ends past the pause is run
+  * again whole.
+  if pass1_stop < 2.8e-9
+    stop when time > $&pass1_stop
+  end
   tran 1p 2.8n 0 5p
   let tr = -1
+  meas tran tr when v(ck_mux)=$&vmid rise=2
+  let tlast = time[length(time) - 1]
+  if tlast < 2.8e-9 and (tr < 0 or tr + tclk > tlast)
+    set run_plot = $curplot
+    setplot const
+    destroy $run_plot
+    delete all
+    save v(ck_mux) v(ckb_mux) v(xdet.mid_p)
+    tran 1p 2.8n 0 5p
+    let tr = -1
+    meas tran tr when v(ck_mux)=$&vmid rise=2
+  end
   let tf = -1
   let trb = -1
   let tfb = -1
   let t0 = -1
   let trd = -1
   let tfd = -1
-  meas tran tr when v(ck_mux)=$&vmid rise=2
   meas tran tf when v(ck_mux)=$&vmid fall=1 td=$&tr
   * ckb_mux may cross a few ps ahead of ck_mux, so its high phase is the
   * one that starts near the ck_mux fall of the period before
@@ -181,6 +203,7 @@ while state < 4
     set run_miss = 1
   end
   let tend = tr + tclk
+  let pass1_stop = tend + 40e-12
   if tend > 2.8e-9
     set run_miss = 1
   end
@@ -242,8 +265,14 @@ while state < 4
   alterparam t_strobe = $&strobe_at
 
   * PASS 2: ONE STROBE
+  * The run pauses once the latch has decided and q is at the rail that it sets,
+  * which the latch holds until the strobe falls 12.4 ns later. A strobe that
+  * does not resolve runs to the end and reads as unresolved.
   reset
-  save v(q)
+  delete all
+  save v(q) v(xcmp.setb) v(xcmp.resetb)
+  stop when v(xcmp.setb) < $&low_rail when v(xcmp.resetb) > $&high_rail when v(q) > $&high_rail
+  stop when v(xcmp.resetb) < $&low_rail when v(xcmp.setb) > $&high_rail when v(q) < $&low_rail
   let tstop = strobe_at + settle_after
   tran 1p $&tstop 0 5p
   let qend = v(q)[length(v(q)) - 1]
