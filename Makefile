@@ -40,14 +40,15 @@ lane:
 signoff:
 	signoff run signoff/lane.toml
 
-# The model bench at one corner: the trained codes, the statistical eye and the 18 dB stretch figure.
+# The model bench at one corner with the 15 dB training added: the trained codes, the
+# statistical eye, the loop cases and the 18 dB stretch figure.
 train:
-	signoff sim signoff/lane.toml model --corner $(CORNER)
+	signoff sim signoff/lane.toml model --corner $(CORNER) -D model_mode=train
 
 # Plots of the model's statistical eye and bathtub from that run. They are made
 # even when a row is missed, and the target then fails with the run's status.
 eye:
-	status=0; signoff sim signoff/lane.toml model --corner $(CORNER) || status=$$?; \
+	status=0; signoff sim signoff/lane.toml model --corner $(CORNER) -D model_mode=train || status=$$?; \
 	$(PYTHON) tools/plot_eye.py model build/signoff/lane.sim.model/spec/model/$(CORNER) $(CORNER) \
 		$(BUILD)/plots/stat_eye_$(CORNER).png $(BUILD)/plots/bathtub_$(CORNER).png || exit 1; \
 	exit $$status

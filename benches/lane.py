@@ -33,10 +33,11 @@ JITTER_RMS = 1e-12      # random jitter at the far end, s
 NOISE_RMS = 1e-3        # noise at the receiver, V
 FIRST_CODES = {"pre": 1, "main": 31, "post": 26}  # taps in the calibration decks: the codes trained at tt
 # The first pulse run is biased at the codes that the training ended on at each
-# corner on commit 2990b41 (the model bench at tt, ss and ff), and at FIRST_CODES
+# corner (the lane bench on commit 963a74f at tt, ss and ff), and at FIRST_CODES
 # elsewhere. A search that ends on other codes takes the pulses again at its
-# own, so these decide only whether that second run is needed.
-FIRST_BIAS = {"tt": FIRST_CODES, "ss": {"pre": 1, "main": 31, "post": 27}, "ff": {"pre": 2, "main": 31, "post": 26}}
+# own, so these decide only whether that second run is needed. The 18 dB pulses
+# of the model bench are biased at them too.
+FIRST_BIAS = {"tt": FIRST_CODES, "ss": {"pre": 1, "main": 31, "post": 27}, "ff": {"pre": 3, "main": 31, "post": 25}}
 
 # PULSE PLAN
 # One isolated 1 on each tap over a run of 0s on every tap; the quiet
@@ -75,6 +76,7 @@ class Training(NamedTuple):
     codes: dict             # pre, main, post and term
     start: tuple            # bias of the first pulses
     first: tuple            # codes found on the first pulses
+    start_tables: tuple     # DAC tables at the bias of the first pulses
     pulses: model.TapPulses
     conditions: model.Conditions
     search: model.Search
@@ -159,6 +161,14 @@ xdiv80 ck160 rst ck80 ck80b vdd 0 div2"""
 
 
 CHANNEL_NODES = ("xcable.", "tx_", "rx_")
+SWEPT_NODES = tuple(f"x{tap}" for tap in TAPS)
+
+
+# Every operating point of these decks ends in gmin stepping at ff, so the direct
+# Newton attempt is skipped. KLU gave the same replica rows, curve points, clock
+# and pulses as Sparse, and the bias core has one operating point since its
+# start-up repair.
+FAST_OP = ".option klu noopiter"
 
 
 def far_end(cable_name):
@@ -185,7 +195,7 @@ REXT_OHM = 500.0        # bench precision resistor, ten times the termination pe
 DETECTOR_HZ = (5e6, 10e6, 15e6)     # the middle one gives the parts, the others check them
 
 
-def replica_deck(header, netlist, vdd, codes):
+def replica_deck(header, netlist, vdd, codes, corner):
     # The replica and REXT against the replica's half code, rep0 being the half
     # leg, and the real termination beside it at the code above, each side held
     # 0.3 V below the supply. REXT is an off-chip pin behind a pad.
@@ -211,6 +221,7 @@ vrn rn 0 {vdd - 0.3}
 * the output stage with its slices, taps and bias lines off, so that only the termination
 * conducts at the pins
 xterm 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rep1 rep2 rep3 rep4 0 0 0 0 0 0 rp rn vdd 0 txout
+{"" if corner == "tt" else FAST_OP}
 .control
 set num_threads=1
 let code = 0
@@ -231,7 +242,9 @@ quit
 
 def measure_replica(bench, codes):
     """vrep - vext at every half code, and the side resistance at every termination code."""
-    log = spice.run(bench.run_dir, "replica", replica_deck(bench.header, bench.netlist, bench.vdd, codes))
+    # At tt Newton converges from the first guess under Sparse, and not under KLU
+    # (6 against 24 CPU s), so the deck keeps Sparse there.
+    log = spice.run(bench.run_dir, "replica", replica_deck(bench.header, bench.netlist, bench.vdd, codes, bench.corner))
     rows = spice.echoed(log, "replica", 3)
     if [int(row[0]) for row in rows] != list(range(loops.REPLICA_CODES)):
         raise SystemExit("lane: the replica deck did not report every half code")
@@ -258,6 +271,7 @@ def dcc_curve_deck(header, netlist, vdd, codes):
     points = " ".join(str(point) for point in DCC_POINTS)
     return f"""* cadcabledrive DCC curve at the mux clock pins, as the duty detector sees it
 {clock_load(header, netlist, vdd, codes, 64)}
+{FAST_OP}
 .control
 set num_threads=1
 foreach point {points}
@@ -348,6 +362,7 @@ def clock_deck(header, netlist, vdd, codes, dcc_code):
     # The duty is that of ck_mux - ckb_mux, where the select switches steer.
     return f"""* cadcabledrive clock at the mux pins at the loop's DCC code
 {clock_load(header, netlist, vdd, codes, dcc_code)}
+{FAST_OP}
 .control
 set num_threads=1
 tran 5p 6.2n 3n 10p
@@ -438,6 +453,7 @@ vhigh high_src 0 {vdd}
 {far_end("cable15")}
 .control
 set num_threads=1
+option klu
 {sweep_text}
 quit
 .endc
@@ -452,8 +468,11 @@ def dac_tables(bench, codes):
     # that guess. Nodesets of the circuit's operating point took the ff deck
     # from 66 to 19 CPU s with every level within 10 uV. The channel's nodes
     # get none, because nodesets there moved the far-end level by 0.9 mV.
+    # The sweeps run on KLU (22 against 13 CPU s at ff) and the operating point on
+    # Sparse, which is faster there. KLU refuses a nodeset on a node that has no
+    # matrix entry of its own, such as the swept code nodes, so those get none.
     log = spice.run_from_operating_point(bench.run_dir, "dac", dac_deck(bench.header, bench.netlist, bench.vdd, codes),
-                                         skip=CHANNEL_NODES)
+                                         skip=CHANNEL_NODES + SWEPT_NODES)
     levels = np.full((len(TAPS), 32), np.nan)
     for index, code, level in spice.echoed(log, "dac_level", 3):
         levels[int(index), int(code)] = level
@@ -505,6 +524,7 @@ iref 0 iref 100u
 {DRIVER}
 {far_end(cable_name)}
 .save v(rx_p) v(rx_n) v(ck_mux)
+{FAST_OP}
 .tran 2p {t_stop} 0 10p
 .control
 set num_threads=1
@@ -560,19 +580,32 @@ def pulse_bias(codes):
     return {tap: max(code, 1) for tap, code in zip(TAPS, codes)}
 
 
-def train(bench, loop_cases):
+class Calibration(NamedTuple):
+    term_code: int
+    term_ohm: float
+    clock: Clock
+    conditions: model.Conditions
+    loop_failures: int      # closed-loop cases of the RTL on the model that missed, None where only the nominal ran
+
+
+def calibrate(bench, loop_cases):
     term_code, term_ohm, dcc_code, loop_failures = run_loops(bench, dict(FIRST_CODES, term=8), loop_cases)
     with LEDGER.stage("clock"):
         clock = measure_clock(bench, dict(FIRST_CODES, term=term_code), dcc_code)
     conditions = model.Conditions(ui=UI, jitter_rms=JITTER_RMS, noise_rms=NOISE_RMS,
                                   duty_error_pct=clock.duty_pct - 50.0)
+    return Calibration(term_code, term_ohm, clock, conditions, loop_failures)
+
+
+def train(bench, calibration):
+    term_code, term_ohm, clock, conditions, loop_failures = calibration
 
     # first pass at the corner's bias, second at the codes that the first found
     start = FIRST_BIAS.get(bench.corner, FIRST_CODES)
     pulses = biased_pulses(bench, dict(start, term=term_code), clock)
     with LEDGER.stage("search"):
         search = model.search_codes(pulses, conditions)
-    first = search.best.codes
+    first, start_tables = search.best.codes, pulses.tables
     if pulse_bias(first) != start:
         pulses = biased_pulses(bench, dict(pulse_bias(first), term=term_code), clock)
         with LEDGER.stage("search"):
@@ -580,7 +613,8 @@ def train(bench, loop_cases):
     with LEDGER.stage("eye"):
         eye = model.statistical_eye(pulses, search.best.codes, conditions)
     return Training(term_code, term_ohm, clock, dict(zip(TAPS, search.best.codes), term=term_code),
-                    tuple(start[tap] for tap in TAPS), first, pulses, conditions, search, eye, loop_failures)
+                    tuple(start[tap] for tap in TAPS), first, start_tables, pulses, conditions, search, eye,
+                    loop_failures)
 
 
 def register_writes(training, path):
@@ -600,11 +634,16 @@ def write_model_record(path, training):
     path.write_text(json.dumps(record, indent=1))
 
 
+def report_loops(calibration, corner):
+    clock = calibration.clock
+    print(f"corner {corner}: the loops on the model chose termination code {calibration.term_code} "
+          f"({calibration.term_ohm:.1f} ohm per side in transistors) and DCC code {clock.dcc_code} "
+          f"(ck_mux - ckb_mux duty {clock.duty_pct:.2f} % in transistors for a 50 % input)")
+
+
 def report_training(training, corner):
     clock = training.clock
-    print(f"corner {corner}: the loops on the model chose termination code {training.term_code} "
-          f"({training.term_ohm:.1f} ohm per side in transistors) and DCC code {clock.dcc_code} "
-          f"(ck_mux - ckb_mux duty {clock.duty_pct:.2f} % in transistors for a 50 % input)")
+    report_loops(training, corner)
     start = "/".join(str(code) for code in training.start)
     first = "/".join(str(code) for code in training.first)
     taken = "/".join(str(code) for code in training.pulses.taken)
@@ -726,8 +765,9 @@ xlane ckin_p ckin_n {bus("w", 16)} rst iref {codes_bus} tx_p tx_n ck160 ck80 vdd
 {far_end("cable15")}
 
 * KLU took the ff lane from 457 to 235 CPU s; the eye moved by 0.08 mV and 0.003 UI.
+* Without the direct Newton attempt its operating point gave the same waveform, 3 % sooner at tt.
 .save v(rx_p) v(rx_n) i(vsupply) v(ck160) v(vdd) v(vss)
-.option klu
+.option klu noopiter
 .tran 5p {T_STOP} 0 20p
 .control
 set num_threads=1
@@ -767,33 +807,58 @@ def run_lane(bench, training):
     return registers, edges, margin, found, rotation, sent, opening, power, ripple
 
 
-def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
-        raise SystemExit("usage: lane.py model|lane")
-    mode = sys.argv[1]
-    bench = spice.bench_env(mode)
-    # The lane needs only the codes of the nominal case; loop_failures is the model bench's row.
-    print(spice.origin_line(bench.netlist))
-    training = train(bench, logic.CLOSED_LOOP_CASES if mode == "model" else ["nominal"])
-    report_training(training, bench.corner)
+def stretch_18db(bench, calibration, tables):
+    # The 18 dB cable gets taps of its own, searched on its own pulses. The DAC
+    # tables are ratios of DC levels, which a linear cable leaves as they are.
+    codes = dict(FIRST_BIAS.get(bench.corner, FIRST_CODES), term=calibration.term_code)
+    with LEDGER.stage("18 dB pulses"):
+        pulses = take_pulses(bench, codes, calibration.clock, "cable18", dict(zip(TAPS, tables)))
+    with LEDGER.stage("18 dB search"):
+        search = model.search_codes(pulses, calibration.conditions)
+        stretch = model.statistical_eye(pulses, search.best.codes, calibration.conditions)
+    print(f"model: 18 dB cable, pulses at codes {'/'.join(str(codes[tap]) for tap in TAPS)}, "
+          f"codes {'/'.join(str(code) for code in search.best.codes)}, "
+          f"eye height at 1e-12 {stretch.height_mv:.2f} mV (estimate)")
+    print(f"eye_width_18db_ui = {stretch.width_ui:.3f}")
 
-    if mode == "model":
-        # The 18 dB cable gets taps of its own, searched on its own pulses. The
-        # DAC tables are ratios of DC levels, which a linear cable leaves as they are.
-        tables = dict(zip(TAPS, training.pulses.tables))
-        codes = dict(pulse_bias(training.search.best.codes), term=training.term_code)
-        with LEDGER.stage("18 dB pulses"):
-            pulses = take_pulses(bench, codes, training.clock, "cable18", tables)
-        with LEDGER.stage("18 dB search"):
-            search = model.search_codes(pulses, training.conditions)
-            stretch = model.statistical_eye(pulses, search.best.codes, training.conditions)
-        print(f"model: 18 dB cable, codes {'/'.join(str(code) for code in search.best.codes)}, "
-              f"eye height at 1e-12 {stretch.height_mv:.2f} mV (estimate)")
-        print(f"eye_width_18db_ui = {stretch.width_ui:.3f}")
-        write_model_record(bench.run_dir / "model.json", training)
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "train", "lane"):
+        raise SystemExit("usage: lane.py model|train|lane")
+    mode = sys.argv[1]
+    bench = spice.bench_env("lane" if mode == "lane" else "model")
+    print(spice.origin_line(bench.netlist))
+
+    # MODEL BENCH
+    # The sign-off's model bench runs every closed-loop case and the 18 dB cable.
+    # The 15 dB taps and their statistical eye are the lane bench's, so the model
+    # bench takes no 15 dB pulses; "train" (make train) adds them.
+    if mode in ("model", "train"):
+        calibration = calibrate(bench, logic.CLOSED_LOOP_CASES)
+        if mode == "train":
+            training = train(bench, calibration)
+            report_training(training, bench.corner)
+            tables = training.start_tables
+            write_model_record(bench.run_dir / "model.json", training)
+        else:
+            report_loops(calibration, bench.corner)
+            print(f"code_term = {calibration.term_code}")
+            print(f"code_dcc = {calibration.clock.dcc_code}")
+            print(f"dcc_duty_pct = {calibration.clock.duty_pct:.3f}")
+            print(f"loop_failures = {calibration.loop_failures}")
+            with LEDGER.stage("dac tables"):
+                levels = dac_tables(bench, dict(FIRST_BIAS.get(bench.corner, FIRST_CODES),
+                                                term=calibration.term_code))
+            tables = tuple(levels[tap] for tap in TAPS)
+        stretch_18db(bench, calibration, tables)
         print(f"cpu by stage: {LEDGER.report()}")
         print(f"cpu_s = {spice.cpu_seconds():.1f}")
         return
+
+    # LANE BENCH
+    # The lane needs only the codes of the nominal case; loop_failures is the model bench's row.
+    training = train(bench, calibrate(bench, ["nominal"]))
+    report_training(training, bench.corner)
 
     with LEDGER.stage("lane transient"):
         registers, edges, margin, found, rotation, sent, opening, power, ripple = run_lane(bench, training)

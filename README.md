@@ -99,7 +99,7 @@ The tests: `make test`.
 
 ```
 make lane CORNER=ss     # the model trains the taps, then the transistor lane carries 130 PRBS7 bits at one corner
-make train CORNER=ss    # the model bench alone: the trained codes, the statistical eye and the 18 dB figure
+make train CORNER=ss    # the model bench alone, with the 15 dB training that the sign-off leaves to the lane bench: the trained codes, the statistical eye, the loop cases and the 18 dB figure
 make eye CORNER=ss      # make train, then plots of the statistical eye and the bathtub in build/plots, made even when a row is missed
 make logic              # the logic bench: both loops closed around the model in Icarus, 48 cases on the tt, ss and ff curves
 make sweep              # the DCC loop closed in one 2 us transient at tt and ss, RTL through d_cosim, 45% and 55% inputs (doc/sweeps.md)

@@ -20,4 +20,18 @@ Nothing in the design changes. Decks that the sign-off runs as plain ngspice dec
 
 KLU and skipping the direct Newton attempt (`.option klu noopiter`) went into the decks whose operating points all end in gmin stepping (dcc_sweep, dcc_ends, div2, deemph, swing and ser), which with their shorter windows and one-transient trims took 15 to 46 % less CPU side by side with the old decks, and the lane transient took 235 against 457 CPU s at ff with KLU. The figures of those benches stayed the same at every corner where they were compared, except the lane's eye, which moved by 0.2 mV at most. In the dcc bench a tt mismatch sample under KLU landed the bias core in a second operating point in 9 of 26 operating points (the start-up sense node at 0.73 V instead of 1.76 V, 19.6 mA of supply instead of 33.3 mA). For that reason the dcc bench, which runs mismatch samples, and the DCC curve and replica decks of the model bench kept Sparse and the default operating-point search, and the decks that use KLU are those that run no mismatch samples.
 
-The second operating point was a fault of the bias core's start-up, not of the solver, and the start-up now releases on the PNP current (note "False operating points of the bias core"). In a copy of the dcc deck at tt and 45 %, the old core reached its false state in 2 of 11 codes of sample 2 under KLU, in 10 of 11 under KLU without the direct Newton attempt, and in every code of sample 4 even under Sparse. The repaired core reached its working state in all 198 operating points of samples 1 to 6 under Sparse, KLU and KLU without the direct Newton attempt. The model's DCC curve and replica decks still run Sparse, and their figures have not been compared under KLU since the repair. The dcc bench has been: under KLU without the direct attempt every code and decision of its 26 runs held and the bias core stayed in its working state, but 12 runs moved in their last printed digits, so it stays on Sparse (note "Operating points of the dcc bench").
+The second operating point was a fault of the bias core's start-up, not of the solver, and the start-up now releases on the PNP current (note "False operating points of the bias core"). In a copy of the dcc deck at tt and 45 %, the old core reached its false state in 2 of 11 codes of sample 2 under KLU, in 10 of 11 under KLU without the direct Newton attempt, and in every code of sample 4 even under Sparse. The repaired core reached its working state in all 198 operating points of samples 1 to 6 under Sparse, KLU and KLU without the direct Newton attempt. The dcc bench has been: under KLU without the direct attempt every code and decision of its 26 runs held and the bias core stayed in its working state, but 12 runs moved in their last printed digits, so it stays on Sparse (note "Operating points of the dcc bench").
+
+The lane and model benches' DCC curve, clock and pulse decks, and their replica deck at ss and ff, now run KLU without the direct Newton attempt, and the DAC sweeps run KLU from their nodesets. Copies of the decks of a run of 963a74f gave the same 17 curve points, 32 replica rows and clock at ff and the same curve at tt, the pulses at tt within 1 nV, and the DAC levels at ff within 0.1 µV. The whole benches then printed the same figures and loop results as that run at tt, ss and ff. CPU s on the same deck, side by side:
+
+| Deck | Corner | Sparse | KLU |
+|---|---|---|---|
+| DCC curve | tt | 70.6 | 57.2 |
+| DCC curve | ff | 125.2 | 74.2 |
+| replica | ss | 22.2 | 19.2 |
+| replica | ff | 35.7 | 23.6 |
+| clock | ff | 8.0 | 5.9 |
+| pulses | tt | 86.6 | 66.9 |
+| DAC sweeps | ff | 21.6 | 13.1 |
+
+The replica deck keeps Sparse at tt, where Newton converges from the first guess under Sparse and not under KLU (5.7 against 23.6 s). KLU cannot hold a nodeset on a node with no matrix entry of its own, and the DAC deck's swept code nodes are such nodes, so they get no nodeset; its operating point run stays on Sparse, which is faster there (1.7 against 2.3 s). Nodesets did not help the DCC curve or the replica: with nodesets from one operating point on every node outside the DCC delay, the ff curve took 146 s under KLU and 218 s under Sparse, and the ff replica with nodesets outside the replica and termination took 159 s.
