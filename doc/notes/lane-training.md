@@ -7,8 +7,10 @@ The lane and model benches (benches/lane.py) find every code that the lane runs 
 1. Termination: the term cell as a replica, each side held 0.3 V below the supply, at all 16 codes (operating points). The code nearest 50 ohm per side wins, as the rl bench's search does, until the termination loop exists.
 2. DCC: clkrx, dcc_delay and clkbuf from the clock pads, with the driver on ck_mux and ckb_mux, the retimer on ck_ret and ckb_ret and the divider chain on ck_div. A successive approximation over the 7-bit code runs one short transient per step and measures the ck_mux duty over two periods. The duty rises with the code, so the search ends on the last code at or under 50 % and has also run the code above it; the nearer of the two wins.
 3. DAC tables: the far-end DC level against each tap's code, the other taps at their codes, through the real clock tree held static.
-4. Pulses: one isolated 1 on each tap, 48 UI apart, through the mux slices (each data pin driven through a copy of retime_buf), the taps, the termination, the pads and the 15 dB cable with its T lines, into 200 fF and 100 ohm on each side. The first run biases the taps at the codes that training ended on at the corner on 2990b41 (1/31/26 at tt, 1/31/27 at ss, 2/31/26 at ff, a code 0 counted as 1); when the model picks other codes, the pulses and DAC tables are taken again at those codes, so the compression of the shared output is that of the codes in use. The bench says which happened. The pulse runs end when the post pulse's window closes.
+4. Pulses: one isolated 1 on each tap, 48 UI apart, through the mux slices (each data pin driven through a copy of retime_buf), the taps, the termination, the pads and the 15 dB cable with its T lines, into 200 fF and 100 ohm on each side. The first run biases the taps at the codes that training ended on at the corner on 963a74f (1/31/26 at tt, 1/31/27 at ss, 3/31/25 at ff, a code 0 counted as 1); when the model picks other codes, the pulses and DAC tables are taken again at those codes, so the compression of the shared output is that of the codes in use. The bench says which happened. The pulse runs end when the post pulse's window closes.
 5. The model searches all 32,768 codes on the statistical eye at 1e-12 and writes the best through the register port. The lane's Icarus run writes TAP_PRE, TAP_MAIN, TAP_POST, TERM and DCC (with their override bits) and then CTRL, reads each register back, and the bench checks that the codes the registers hold are the ones the training wrote.
+
+In the sign-off, steps 3 to 5 on the 15 dB cable run in the lane bench alone, which prints the trained codes and the statistical eye (the row model_eye_height reads it there). The model bench runs every closed-loop case of the loops and takes the DAC tables and the 18 dB cable's pulses at the same first bias. `make train` runs the model bench with the 15 dB steps added.
 
 ## Failures met
 
