@@ -36,7 +36,7 @@ Holding q at 0 V by `.ic` gave a defined latch but still took gmin stepping (565
 
 ## Solver
 
-Because the solution depends on the path to it, the solver and the operating-point options move the printed digits. `signoff sim signoff/lane.toml dcc -j 3` with `.option klu noopiter` (on the bench with its pauses, 2026-12-22) kept every code, decision and final figure of the 26 runs. 14 runs printed every line the same: both ff runs, ss at 45 %, and tt samples 1, 2, 4, 5 and 9 at both duties with sample 10 at 45 %. The other 12 moved in their last printed digits, at most by 16 µV in detector_mv (ss, 55 %, code 0, −184.119 against −184.135 mV) and 0.0013 % in a duty (tt sample 8 at 45 %, code 85). These are mostly the runs whose operating points Sparse had solved directly. In all 680 operating points of that run the bias core was in its working state, with sv at the supply and 31.7 to 38.3 mA drawn from it (the false state of the old core drew 19.6 mA). The bench still stays on Sparse with the direct attempt. The runs took 1,994 s against 2,513 s with Sparse, both with three runs at a time on a machine that other simulations shared.
+Because the solution depends on the path to it, the solver and the operating-point options move the printed digits. `signoff sim signoff/lane.toml dcc -j 3` with `.option klu noopiter` (on the bench with its pauses, 2026-12-22) kept every code, decision and final figure of the 26 runs. 14 runs printed every line the same: both ff runs, ss at 45 %, and tt samples 1, 2, 4, 5 and 9 at both duties with sample 10 at 45 %. The other 12 moved in their last printed digits, at most by 16 µV in detector_mv (ss, 55 %, code 0, −184.119 against −184.135 mV) and 0.0013 % in a duty (tt sample 8 at 45 %, code 85). These are mostly the runs whose operating points Sparse had solved directly. In all 680 operating points of that run the bias core was in its working state, with sv at the supply and 31.7 to 38.3 mA drawn from it (the false state of the old core drew 19.6 mA). The runs took 1,994 s against 2,513 s with Sparse, both with three runs at a time on a machine that other simulations shared. The moved digits are far below the bench's own accuracy (the 5 ps step cap alone is worth 2.3 mV on a detector mean), and no row figure moved, so the bench now runs KLU without the direct attempt.
 
 ## Not fixed
 

@@ -20,7 +20,7 @@ Nothing in the design changes. Decks that the sign-off runs as plain ngspice dec
 
 KLU and skipping the direct Newton attempt (`.option klu noopiter`) went into the decks whose operating points all end in gmin stepping (dcc_sweep, dcc_ends, div2, deemph, swing and ser), which with their shorter windows and one-transient trims took 15 to 46 % less CPU side by side with the old decks, and the lane transient took 235 against 457 CPU s at ff with KLU. The figures of those benches stayed the same at every corner where they were compared, except the lane's eye, which moved by 0.2 mV at most. In the dcc bench a tt mismatch sample under KLU landed the bias core in a second operating point in 9 of 26 operating points (the start-up sense node at 0.73 V instead of 1.76 V, 19.6 mA of supply instead of 33.3 mA). For that reason the dcc bench, which runs mismatch samples, and the DCC curve and replica decks of the model bench kept Sparse and the default operating-point search, and the decks that use KLU are those that run no mismatch samples.
 
-The second operating point was a fault of the bias core's start-up, not of the solver, and the start-up now releases on the PNP current (note "False operating points of the bias core"). In a copy of the dcc deck at tt and 45 %, the old core reached its false state in 2 of 11 codes of sample 2 under KLU, in 10 of 11 under KLU without the direct Newton attempt, and in every code of sample 4 even under Sparse. The repaired core reached its working state in all 198 operating points of samples 1 to 6 under Sparse, KLU and KLU without the direct Newton attempt. The dcc bench has been: under KLU without the direct attempt every code and decision of its 26 runs held and the bias core stayed in its working state, but 12 runs moved in their last printed digits, so it stays on Sparse (note "Operating points of the dcc bench").
+The second operating point was a fault of the bias core's start-up, not of the solver, and the start-up now releases on the PNP current (note "False operating points of the bias core"). In a copy of the dcc deck at tt and 45 %, the old core reached its false state in 2 of 11 codes of sample 2 under KLU, in 10 of 11 under KLU without the direct Newton attempt, and in every code of sample 4 even under Sparse. The repaired core reached its working state in all 198 operating points of samples 1 to 6 under Sparse, KLU and KLU without the direct Newton attempt. The dcc bench has been: under KLU without the direct attempt every code and decision of its 26 runs held and the bias core stayed in its working state, and 12 runs moved in their last printed digits, by at most 16 µV in a detector mean and 0.0013 % in a duty, far below the bench's time-step error, so it now runs KLU without the direct attempt (note "Operating points of the dcc bench").
 
 The lane and model benches' DCC curve, clock and pulse decks, and their replica deck at ss and ff, now run KLU without the direct Newton attempt, and the DAC sweeps run KLU from their nodesets. Copies of the decks of a run of 963a74f gave the same 17 curve points, 32 replica rows and clock at ff and the same curve at tt, the pulses at tt within 1 nV, and the DAC levels at ff within 0.1 µV. The whole benches then printed the same figures and loop results as that run at tt, ss and ff. CPU s on the same deck, side by side:
 
