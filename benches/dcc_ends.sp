@@ -88,22 +88,27 @@ c80 q80 0 40f
 
 .control
 set num_threads=1
-op
 * persistent values live in the const plot, which every plot can read
-let vsup_level = v(vdd)
 setplot const
-let vhi = op1.vsup_level
+let vhi = @vsup[dc]
 let vmid = vhi/2
 let tclk = 781.25e-12
 let tolerance = tclk/4
 let failures = 0
 let short_phase = 1
 let run = 0
+let reload = 0
 
 foreach duty 0.45 0.55
-  foreach code 0 127
+  * The netlist is loaded at a 45% input. A reload takes about 2 CPU s, so
+  * only the change to 55% reloads it, and each transient's own operating
+  * point starts from scratch whatever ran before.
+  if reload = 1
     alterparam duty_in = $duty
     reset
+  end
+  let reload = 1
+  foreach code 0 127
     let rest = $code
     let bit = 0
     while bit < 7
