@@ -88,16 +88,15 @@ c80 q80 0 40f
 
 .control
 set num_threads=1
-op
 * persistent values live in the const plot, which every plot can read
-let vsup_level = v(vdd)
 setplot const
-let vhi = op1.vsup_level
+let vhi = @vsup[dc]
 let vmid = vhi/2
 let v20 = 0.2*vhi
 let v80 = 0.8*vhi
 let tclk = 781.25e-12
 let quarter = tclk/4
+let margin = 50e-12
 let window = 2.4e-9
 let edge_worst = -1
 let codes = 128
@@ -121,10 +120,11 @@ while code < codes
   * runs of 12 ns at ss, that duty was off by +0.035%, +0.004% and
   * -0.007% at codes 0, 64 and 127, smooth in the code, so no step moves by
   * more than 0.001%. Steps of 5 ps at most kept the steps from code 63 to 65
-  * within 0.006% of those with 2 ps steps. After code 0 the window ends a
-  * quarter period after the fall of the code before. The points up to the
-  * end do not depend on it: code 0 at ff gave the same rise and fall for
-  * windows of 1.95, 2.2 and 2.4 ns.
+  * within 0.006% of those with 2 ps steps. After code 0 the window ends 50 ps
+  * after the fall of the code before. The fall moves by 1.4 ps a code at most,
+  * and the last clkbuf edge at code 64 comes 29 ps after the fall of code 63
+  * (ss), so only the last steps before the end change, and they come after
+  * every crossing that is read.
   if code = 64
     save v(ck_mux) v(ckb_mux) v(ck_ret) v(ckb_ret) v(ck_div)
   else
@@ -140,7 +140,7 @@ while code < codes
     let misses = misses + 1
   end
   let high = (tf - tr)/tclk
-  let next = tf + quarter
+  let next = tf + margin
 
   * clkbuf edges, 20 to 80%, at the mid code
   let edge = 0
