@@ -121,8 +121,8 @@ while code < codes
   * -0.007% at codes 0, 64 and 127, smooth in the code, so no step moves by
   * more than 0.001%. Steps of 5 ps at most kept the steps from code 63 to 65
   * within 0.006% of those with 2 ps steps. After code 0 the window ends 50 ps
-  * after the fall of the code before. The fall moves by 1.4 ps a code at most,
-  * and the last clkbuf edge at code 64 comes 29 ps after the fall of code 63
+  * after the fall of the code before. The fall moves by 1.3 ps a code at most,
+  * and the last clkbuf edge at code 64 comes 28 ps after the fall of code 63
   * (ss), so only the last steps before the end change, and they come after
   * every crossing that is read.
   if code = 64
