@@ -100,9 +100,9 @@ let run = 0
 let reload = 0
 
 foreach duty 0.45 0.55
-  * The netlist is loaded at a 45% input. A reload takes about 2 CPU s, so
-  * only the change to 55% reloads it, and each transient's own operating
-  * point starts from scratch whatever ran before.
+  * The netlist is loaded at a 45% input, so only the change to 55% reloads
+  * it. Each transient's own operating point starts from scratch whatever ran
+  * before.
   if reload = 1
     alterparam duty_in = $duty
     reset

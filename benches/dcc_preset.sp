@@ -123,7 +123,7 @@ let near = 0
 * as the dcc bench's first pass starts from its last strobe: the detector's
 * load current moves the clock means by several millivolts while it settles.
 while near = 0
-  * the first pass runs on the netlist as loaded, which a reload (about 2 CPU s) would not change
+  * the first pass runs on the netlist as loaded
   if passes > 0
     reset
   end
