@@ -2,18 +2,95 @@
 
 The sign-off is limited by CPU. signoff runs up to eight simulations at a time on this machine's eight cores, one ngspice thread each, so the spec stage lasts about the sum of its runs over eight, plus the tail of whichever long run starts last. Each fault then gets max(1, cores // faults) cores for its own reruns.
 
-The figures below come from two whole runs on this machine, each with the machine otherwise idle:
+## Reference units
+
+Machines differ by about 3.5 times per core, so `.ci/run` times a fixed deck, benches/cpu_reference.sp (a ring of 31 kit inverters at tt over 200 ns, about half a minute to a minute), once before the build and once after the sign-off. tools/bench_cpu.py prints every run's CPU in seconds and in units of the mean of the two timings, with sums by bench, and fails when the two timings are more than 25% apart. A unit is only meaningful when both timings of a run agree: on another machine of the same kind the deck took 58.9 and 64.9 CPU s with the machine otherwise idle, and 87.9 s with about 30 runs on its 8 cores.
+
+The targets are shares of commit 963a74f on the same machine:
+
+| Figure | Target |
+|---|---|
+| Sum of the spec stage's runs | 40% (dcc 35%, dcc_sweep 35%, lane and model together 50%, every other bench 40%) |
+| Faults stage | 60% |
+| Whole `.ci/run` | 45% |
+
+## Against 963a74f
+
+Both runs were made on one 8-core machine on 2026-12-22, each on a clean clone with an empty HOME and `CI=true`, with nothing else simulating:
+
+- **before**: `.ci/run` of 963a74f, started at 14:24. That commit's `.ci/run` has no reference deck, so tools/bench_cpu.py of commit 3961bdb timed it just before (34.4 CPU s) and just after (40.0 s) the run. Four clones of the project were built (`make build`, about 20 CPU s each) on the same machine during its spec stage.
+- **after**: `.ci/run` of 5ade3b9, started at 16:44, which timed the deck itself at 33.5 and 36.6 CPU s.
+
+| Stage | Before | After | After, share of before in units | Target |
+|---|---|---|---|---|
+| Whole `.ci/run` (s) | 1799 | 1517 | 89% | 45% |
+| signoff/driver.toml (s) | 149 | 102 | | |
+| Lane spec stage, wall (s) | 1234 | 967 | | |
+| Lane spec stage, sum of runs (s) | 9,419 | 7,282 | | |
+| Lane spec stage, sum of runs (units) | 253.5 | 207.7 | 82% | 40% |
+| Lane faults stage, wall (s) | 356 | 320 | 95% | 60% |
+
+| Bench | Runs | Before (s) | Before (units) | After (s) | After (units) | Share | Slowest run before (s) | Slowest run after (s) |
+|---|---|---|---|---|---|---|---|---|
+| dcc | 26 | 2948 | 79.33 | 2169 | 61.87 | 78% | 180 (ff, 55 %) | 119 (ff, 45 %) |
+| lane | 3 | 1236 | 33.27 | 940 | 26.82 | 81% | 566 (ff) | 379 (ff) |
+| dcc_sweep | 3 | 1230 | 33.10 | 1071 | 30.55 | 92% | 564 (ff) | 482 (ff) |
+| model | 3 | 1155 | 31.08 | 576 | 16.41 | 53% | 547 (ff) | 232 (ff) |
+| dcc_ends | 4 | 471 | 12.68 | 433 | 12.34 | 97% | 130 (ff) | 119 (ff) |
+| ser | 3 | 450 | 12.10 | 338 | 9.63 | 80% | 174 (ff) | 121 (ff) |
+| term_loop | 16 | 332 | 8.94 | 336 | 9.58 | 107% | 23 | 27 |
+| deemph | 3 | 275 | 7.41 | 276 | 7.88 | 106% | 146 (ff) | 148 (ff) |
+| dcc_preset | 3 | 273 | 7.36 | 236 | 6.72 | 91% | 106 (ff) | 84 (ff) |
+| swing | 5 | 156 | 4.20 | 151 | 4.30 | 102% | 41 (tt) | 33 (ff) |
+| div2 | 3 | 141 | 3.80 | 123 | 3.50 | 92% | 63 (ff) | 49 (ff) |
+| rl | 3 | 141 | 3.79 | 141 | 4.01 | 106% | 70 (ff) | 60 (ff) |
+| bias_startup | 15 | 125 | 3.36 | 67 | 1.91 | 57% | 13 (ff) | 6 (tt) |
+| drv_op | 4 | 124 | 3.35 | 48 | 1.38 | 41% | 73 (ff) | 18 (ss) |
+| strongarm | 33 | 120 | 3.23 | 130 | 3.70 | 115% | 5 | 5 |
+| clkrx | 12 | 114 | 3.07 | 119 | 3.41 | 111% | 10 | 12 |
+| logic | 1 | 89 | 2.40 | 91 | 2.60 | 108% | 89 | 91 |
+| term_replica, duty_detect, wordport | 7 | 38 | 1.03 | 37 | 1.04 | 101% | | |
+| all | 147 | 9,419 | 253.5 | 7,282 | 207.7 | 82% | | |
+
+By the targets' groups the after run stands at 78% for dcc, 92% for dcc_sweep, 67% for lane and model together and 94% for the other benches. The launch run of signoff/driver.toml took 120 s before and 76 s after. Benches that were not changed (strongarm, clkrx, logic, term_loop) came out 7 to 15% dearer in units, so the unit corrects for the machine only to about 10%, and a single bench's share says little below that.
+
+### Figures
+
+All 278 row values in the two runs' spec tables are the same. Of the 1,968 "name = value" lines that both runs printed, 16 moved:
+
+- bias_startup, tt sample 3: start_ratio_slow from 1 to 0.999964 and slice_ref_slow_ua from 99.1785 to 99.1749 µA. The old DC sweep measured nothing (note "The slow ramp of the bias start-up bench"), and the new value is the one that the sample's other two ramps give.
+- dcc, six mismatch samples and tt at 45 %: 14 measure lines of the last strobe in their 7th digit (t0 by 0.1 fs, a detector node by 0.8 µV).
+
+In the dcc bench's decision lines, six runs moved a detector mean by at most 16 µV (ss at 55 %, code 0) and one duty by 0.0013 % (tt sample 8 at 45 %, code 85, not its final code). Every decision, code and final figure is the same. The 5 ps step cap is itself worth 2.3 mV on a detector mean (section "Targets not met"). The model bench prints 15 lines fewer, the 15 dB training figures that the lane bench prints.
+
+### Attempt 1: what was cut
+
+- **dcc**. The strobe pass pauses (`stop when`) once the comparator has decided and q is at the rail it set, which the latch holds until the strobe falls 12.4 ns later, and a strobe that does not resolve still runs to 2.5 ns. The first pass of each strobe pauses 40 ps after the window of the last strobe ended, and runs again whole if its window goes past that. The deck runs KLU without the direct Newton attempt (note "Operating points of the dcc bench").
+- **lane and model**. The model bench no longer takes the 15 dB pulses, search and eye, and the own row model_eye_height reads the lane bench's stat_eye_height_mv. The first pulse bias at ff follows the codes that ff trains to (3/31/25), so neither bench takes a second DAC and pulse run there. The DCC curve, clock, pulse and DAC decks and the replica deck at ss and ff run KLU (note "Training the lane at its corner"). `make train` runs the full model bench with `-D model_mode=train`.
+- **drv_op** steps its termination trim in one transient on the replica's own code lines, as deemph and swing do. **bias_startup** replaces its DC sweep, which measured nothing, by a 1 ms ramp. **ser** saves only the vectors that its measures read. **div2** and **dcc_ends** read the supply and clock from the sources and take no operating point of their own. **dcc_sweep** ends each code's window 50 ps after the fall of the code before. **dcc_preset** and **dcc_ends** reload the netlist less often. **rl**'s driver deck runs KLU without the direct attempt.
+- **launch** (signoff/driver.toml) solves its trim search under KLU with the direct Newton attempt, which converges in 12 of its 16 operating points at ss where Sparse converged in none.
+
+### Tried and not kept
+
+- KLU with the direct Newton attempt in deemph: 166 against 155 CPU s at ff, 79 against 74 s at ss and 92 against 68 s at tt, with the same figures. It pays only in the launch deck.
+- The launch deck's trim as one transient on the replica's code lines: 272 s for the trim transient against 78 s for its 17 operating points, because the extracted block is simulated with it. With 2 ns a code in place of 20 ns the codes had not settled (code 8 read 63.0 against 58.3 ohm).
+- Nodesets on every node of dcc_sweep from the code-0 operating point (KLU, direct attempt): 342 against 495 CPU s at ff, side by side. Every row held, but 36 of 414 lines moved in their last digit, and a plain deck cannot name the extracted block's nodes. Partial nodesets (104 logic nodes, or the 263 nodes outside the driver) made it slower.
+- KLU in dcc_preset moved 7 of its 49 lines at tt in their last digits. Source stepping alone failed in dcc_sweep. Applying the dcc preset without a reset, with or without KLU, was slower (95.5 and 89.9 against 90.5 s).
+- In deemph, the post-code sweep as one transient did not settle in 40 ns a state (code 16 still 1% off), and source stepping took 23.9 against 12.4 s for six operating points. term_loop under KLU moved near-zero code-line levels. strongarm's search by altered sources in place of a reset moved offset_hi_mv by one search step in 2 of 33 runs.
+- Splitting the pulse run into driver and cable moved the far end by up to 89 µV. Rewriting the model's level spectra in place gained nothing.
+
+### Where the time is now
+
+The dcc bench is 30% of the spec stage. Its transients run at the 5 ps cap, pass 1 to about 2.4 ns and the strobe pass to its decision at 1.5 to 2.0 ns, and at tt they are most of the work. Its operating points are not unique: the comparator's output latch starts on its metastable point while the strobe is low, and the retimer's TSPC nodes sit between the rails on leakage with ck_ret static at t = 0, which makes dynamic gmin stepping fail at ff. dcc_sweep's 128 operating points at ff each run dynamic gmin stepping to its end and then true gmin stepping from the start. The lane transient (87 ns of every block) and the DCC curve, which both training benches take, are the largest items of lane and model. The faults stage is set by the retime fault's lane run at tt.
+
+## Earlier targets
+
+The targets before these were 5,000 s for the spec stage's runs and 400 s for its longest run, on another machine. The figures below come from two whole runs on that machine, each with the machine otherwise idle:
 
 - **before**: `signoff run signoff/lane.toml` on commit 2990b41, started at 19:00 on 2026-12-21 (3232 s for lock, spec and faults).
 - **after**: `.ci/run` on a clean clone of commit fd877d1 with an empty HOME, started at 19:55 the same day (1662 s in all).
 
 Benches that were not touched moved between −45 % and +18 % from one run to the other (rl took 129 s before and 71 s after, bias_startup 46 s and 47 s), so a single bench's figure says little on its own. The before-and-after checks of single benches were therefore made side by side, both decks running at once.
-
-## Reference units
-
-Machines differ by about 3.5 times per core, so `.ci/run` times a fixed deck, benches/cpu_reference.sp (a ring of 31 kit inverters at tt over 200 ns, about a minute), once before the build and once after the sign-off. tools/bench_cpu.py prints every run's CPU in seconds and in units of the mean of the two timings, with sums by bench, and fails when the two timings are more than 25% apart. The targets are 40% of the spec stage's runs of commit 963a74f on the same machine (dcc 35%, dcc_sweep 35%, lane and model together 50%, the rest 40%), 60% of its faults stage and 45% of its whole run. On this machine the deck took 58.9 and 64.9 CPU s with the machine otherwise idle, and 87.9 s with about 30 runs on its 8 cores, so a unit is only meaningful when both timings of a run agree.
-
-No bench has been cut against these targets yet, and no before-and-after pair of whole runs has been made: a run of 963a74f started here was stopped after its driver stage because other simulations loaded the machine.
 
 ## Whole run (earlier targets)
 
