@@ -83,7 +83,9 @@ c80 q80 0 40f
 * SOLVER
 * KLU gives the same duty lines as Sparse in less time. Every op of the runs at
 * ss and ff needed gmin stepping, which starts over from zero, so the direct
-* attempt is skipped.
+* attempt is skipped. Where dynamic gmin stepping fails (ff), the bench's
+* script puts the direct attempt back and starts it from nodesets of the
+* code 0 operating point.
 .option klu noopiter
 
 .control

@@ -19,23 +19,6 @@ RESET_STATE = (8, 0, 0)     # code, half and swap that the logic holds before it
 SETTLED = re.compile(r"^settled (\d+) (\d+) (-?[0-9.eE+-]+)\s*$", re.MULTILINE)
 
 
-def deck_text(path, header, netlist):
-    """A project deck with the corner's header and signoff's cells in place of its own models, supply level and cells."""
-    lines = path.read_text().replace("$ROOT", str(ROOT)).splitlines()
-    kept = [f"* {lines[0]}", f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
-        words = line.split()
-        if words[:1] == [".lib"] or re.match(r"\.param\s+vdd\s*=", line):
-            continue
-        if words[:1] == [".include"] and words[1].startswith("../spice/"):
-            cell = Path(words[1]).stem
-            if cell not in CELLS:
-                kept.append(f".include {ROOT / 'spice' / Path(words[1]).name}")
-            continue
-        kept.append(line)
-    return "\n".join(kept) + "\n"
-
-
 def state_number(code, half, swap):
     return 4 * code + 2 * half + swap
 
@@ -65,7 +48,7 @@ def main():
     bench = spice.bench_env("rl")
 
     # LOOP
-    loop_log = spice.run(bench.run_dir, "loop", deck_text(LOOP_DECK, bench.header, bench.netlist))
+    loop_log = spice.run(bench.run_dir, "loop", spice.project_deck(LOOP_DECK, bench.header, bench.netlist, CELLS))
     run = read_run(loop_log, "term")
     inputs = [float(value) for value in re.findall(r"^decision \d+ .* input_mv (\S+)\s*$", loop_log, re.MULTILINE)]
     if len(inputs) != len(run.strobes):
@@ -84,7 +67,7 @@ def main():
     if run.code < 0:
         raise SystemExit("rl: the loop printed no code")
     states = [state_number(strobe.code, strobe.half, strobe.swap) for strobe in run.strobes]
-    text = deck_text(RL_DECK, bench.header, bench.netlist)
+    text = spice.project_deck(RL_DECK, bench.header, bench.netlist, CELLS)
     if text.count("set loop_code = 8\n") != 1 or text.count("set states = ( 32 )\n") != 1:
         raise SystemExit("rl: the rl deck has no place for the loop's result")
     text = text.replace("set loop_code = 8\n", f"set loop_code = {run.code}\n")

@@ -18,6 +18,9 @@ FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation inter
                      re.IGNORECASE | re.MULTILINE)
 
 
+ROOT = Path(__file__).resolve().parent.parent
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -108,6 +111,23 @@ def echoed(text, tag, fields):
     if not rows:
         raise SpiceError(f"no '{tag}' lines in the log")
     return rows
+
+
+def project_deck(path, header, netlist, cells):
+    """A project deck with the corner's header and signoff's cells in place of its own models, supply and cells."""
+    lines = Path(path).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    kept = [f"* {lines[0]}", f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        words = line.split()
+        if words[:1] == [".lib"] or re.match(r"\.param\s+vdd\s*=", line):
+            continue
+        if words[:1] == [".include"] and words[1].startswith("../spice/"):
+            cell = Path(words[1]).stem
+            if cell not in cells:
+                kept.append(f".include {ROOT / 'spice' / Path(words[1]).name}")
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n"
 
 
 class Bench(NamedTuple):

@@ -48,14 +48,3 @@ def test_missing_or_garbled_settled_inputs_fail(text):
     with pytest.raises(SystemExit):
         rl.settled_inputs(text, [0, 1, 3])
 
-
-def test_deck_text_takes_cells_from_the_netlist(tmp_path):
-    deck = tmp_path / "deck.sp"
-    deck.write_text("title\n.lib /kit/sky130.lib.spice tt\n.include ../spice/txout.spice\n"
-                    ".include ../spice/driver.spice\n.param vdd=1.8\n.param vswing=0.8\nx1 a b c $ROOT/x\n.end\n")
-    lines = rl.deck_text(deck, "header.spice", "cells.spice").splitlines()
-    assert lines[:3] == ["* title", ".include header.spice", ".include cells.spice"]
-    assert f".include {rl.ROOT / 'spice' / 'driver.spice'}" in lines
-    assert not any("txout.spice" in line or line.startswith((".lib", ".param vdd")) for line in lines)
-    assert ".param vswing=0.8" in lines
-    assert f"x1 a b c {rl.ROOT}/x" in lines

@@ -136,3 +136,15 @@ def test_run_in_a_folder_given_relative_to_the_caller(tmp_path, monkeypatch):
     (tmp_path / "runs").mkdir()
     log = spice.run("runs", "divider", deck)
     assert spice.echoed(log, "level", 1) == [[1.5]]
+
+
+def test_project_deck_takes_cells_from_the_netlist(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.lib /kit/sky130.lib.spice tt\n.include ../spice/txout.spice\n"
+                    ".include ../spice/driver.spice\n.param vdd=1.8\n.param vswing=0.8\nx1 a b c $ROOT/x\n.end\n")
+    lines = spice.project_deck(deck, "header.spice", "cells.spice", ["txout"]).splitlines()
+    assert lines[:3] == ["* title", ".include header.spice", ".include cells.spice"]
+    assert f".include {spice.ROOT / 'spice' / 'driver.spice'}" in lines
+    assert not any("txout.spice" in line or line.startswith((".lib", ".param vdd")) for line in lines)
+    assert ".param vswing=0.8" in lines
+    assert f"x1 a b c {spice.ROOT}/x" in lines
