@@ -9,7 +9,7 @@ The load resistors of each mux slice hang from a node (top) that a shunt regulat
 - A copy of the reference sinks current through three resistor units hung from top, to a node x. An amplifier with lvt pfet inputs (16/2 µm) holds x at the tap of a divider on top (60 of 182.1 µm of the same strip, about a third), so top is 1.5 times the reference current times three units: a bandgap-like voltage times a ratio of resistor units, which leaves the process, the temperature and the res corner out to first order.
 - The amplifier output drives a 60 µm x scale pfet from top to ground, in its own n-well tied to top. Ten 10 by 10 µm MIM capacitors x scale on top take the edge currents, and two on the amplifier output set the dominant pole.
 
-The bias cell's start-up pulls the core's amplifier output up while the core carries less than about a fifth of its current. The own row bias_startup ramps the supply from zero (in 2 µs, and as a DC sweep) with the whole driver as the load and compares the slice reference with the operating point. It reads 1.000 at tt, ss and ff and at the four crossings of doc/notes/crossed-corners.md (`signoff sim signoff/lane.toml bias_startup --corner C`, `signoff sim signoff/crossed/crossed.toml bias_startup --corner N`). With the start-up device left out the 2 µs ramp leaves the reference at 3e-5 µA (a ratio of 2.7e-7, ngspice on the tt deck with that device commented out), while the DC sweep still finds the working point; the fault tests/faults/bias_no_startup.patch keeps that case. No run of a slower supply ramp in the transient was made.
+The bias cell's start-up pulls the core's amplifier output up while the core carries less than about a fifth of its current. The own row bias_startup ramps the supply from zero (in 2 µs, 100 µs and 1 ms) with the whole driver as the load and compares the slice reference with the operating point. It reads 1.000 at tt, ss and ff and at the four crossings of doc/notes/crossed-corners.md (`signoff sim signoff/lane.toml bias_startup --corner C`, `signoff sim signoff/crossed/crossed.toml bias_startup --corner N`). With the start-up device left out the 2 µs ramp leaves the reference at 3e-5 µA (a ratio of 2.7e-7, ngspice on the tt deck with that device commented out), while the 1 ms ramp ends at the working point; the fault tests/faults/bias_no_startup.patch keeps that case. A DC sweep used in place of the slowest ramp until then measured nothing (note "The slow ramp of the bias start-up bench").
 
 No step run of the regulator loop was made with this design. The swing bench, which starts from the operating point and runs the slices with the real clock tree, reads the gate high as the highest gate voltage over two periods, so the edge currents are in the figures below.
 

@@ -35,3 +35,9 @@ The lane and model benches' DCC curve, clock and pulse decks, and their replica 
 | DAC sweeps | ff | 21.6 | 13.1 |
 
 The replica deck keeps Sparse at tt, where Newton converges from the first guess under Sparse and not under KLU (5.7 against 23.6 s). KLU cannot hold a nodeset on a node with no matrix entry of its own, and the DAC deck's swept code nodes are such nodes, so they get no nodeset; its operating point run stays on Sparse, which is faster there (1.7 against 2.3 s). Nodesets did not help the DCC curve or the replica: with nodesets from one operating point on every node outside the DCC delay, the ff curve took 146 s under KLU and 218 s under Sparse, and the ff replica with nodesets outside the replica and termination took 159 s.
+
+## dcc_sweep from its own operating point
+
+At ff every one of dcc_sweep's 128 operating points ran dynamic gmin stepping to its end, failed, and started true gmin stepping over from the first guess. benches/dcc_sweep.py now solves code 0 once under KLU, writes its node voltages, and where that solution needed the failed dynamic stepping (ff) runs the sweep with nodesets on all 435 nodes and the direct Newton attempt. 97 of the 128 codes then converge directly. The ff run took 320 CPU s against 482 s, its figure lines stayed the same, and 15 code lines moved by at most 4e-4 % with 21 measure lines by 1 to 3 fs. At tt and ss dynamic gmin stepping converges, and nodesets there saved about 1 % but moved the duty of code 14 at ss by 0.005 %, so those corners run the deck as it stands.
+
+Two things were seen and are not explained yet. 31 codes still fall back to gmin stepping, because the nodesets hold dcc_delay's inverted code bits at code 0's levels (dropping the nodesets on the seven code inputs alone changed nothing). Without nodesets on the code inputs and the inverted bits every operating point converged (251 CPU s), but every duty moved by up to 0.004 % and dcc_range_pct from 9.0701 to 9.0663 %, so the starting guess selects between nearby solutions somewhere in the clock path. That is the mark of a node with two states at the operating point (the dcc bench's comparator latch is one, note "Operating points of the dcc bench"), and it is not found yet.
