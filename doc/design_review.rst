@@ -653,10 +653,10 @@ fault.
      - serious
      - Open: today's runs to 40% of their CPU by design, every check kept;
        budgets in units of a reference deck timed inside each CI run. The
-       first attempt brought the spec stage's runs to 82%, the faults stage
-       to 95% and the whole run to 89% of 963a74f's, with every row value
-       the same.
+       first two attempts brought the spec stage's runs to 82%, the faults
+       stage to 85 to 95% and the whole run to 89 to 90% of 963a74f's, with
+       every row value the same.
      - The reference deck and tools/bench_cpu.py's units in every
-       `.ci/run`; the `.ci/run` of 5ade3b9 beside that of 963a74f on one
+       `.ci/run`; the `.ci/run` of 5ade3b9 and of a54ba72 beside that of 963a74f on one
        machine (doc/cpu-budget.md); the targets are pending (cpu_budget in
        signoff/pending).

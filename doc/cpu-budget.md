@@ -70,6 +70,22 @@ In the dcc bench's decision lines, six runs moved a detector mean by at most 16 
 - **drv_op** steps its termination trim in one transient on the replica's own code lines, as deemph and swing do. **bias_startup** replaces its DC sweep, which measured nothing, by a 1 ms ramp. **ser** saves only the vectors that its measures read. **div2** and **dcc_ends** read the supply and clock from the sources and take no operating point of their own. **dcc_sweep** ends each code's window 50 ps after the fall of the code before. **dcc_preset** and **dcc_ends** reload the netlist less often. **rl**'s driver deck runs KLU without the direct attempt.
 - **launch** (signoff/driver.toml) solves its trim search under KLU with the direct Newton attempt, which converges in 12 of its 16 operating points at ss where Sparse converged in none.
 
+### Attempt 2: dcc_sweep from its own operating point
+
+dcc_sweep became a command bench (benches/dcc_sweep.py) that, at ff, starts every code's operating point from nodesets of code 0's own operating point (note "Operating points at ff and −40 °C", section "dcc_sweep from its own operating point"). `.ci/run` of a54ba72 on a clean clone with an empty HOME, started at 18:09 on 2026-12-22 with nothing else simulating, was green in 1569 s (driver 124 s, lane spec 1010 s wall, faults 291 s). Its reference deck took 37.4 and 34.4 CPU s.
+
+| Figure, share of 963a74f in units | Attempt 1 (5ade3b9) | Attempt 2 (a54ba72) | Target |
+|---|---|---|---|
+| Spec stage, sum of runs | 82% (207.7 units) | 82% (208.7 units) | 40% |
+| dcc | 78% | 78% | 35% |
+| dcc_sweep | 92% | 80% | 35% |
+| lane and model together | 67% | 72% | 50% |
+| every other bench | 94% | 100% | 40% |
+| Faults stage | 95% | 85% | 60% |
+| Whole `.ci/run` | 89% | 90% | 45% |
+
+dcc_sweep at ff took 330 CPU s against 482 s in attempt 1, and tt and ss stayed near 300 s each. The benches that no commit touched between the two runs (lane, model, deemph, rl) moved by up to 20% in units, so the two attempts differ by no more than the unit's own spread, and the faults stage's 95% against 85% is load as much as design. Every one of the 278 row values was the same as in the run of 963a74f.
+
 ### Tried and not kept
 
 - KLU with the direct Newton attempt in deemph: 166 against 155 CPU s at ff, 79 against 74 s at ss and 92 against 68 s at tt, with the same figures. It pays only in the launch deck.
