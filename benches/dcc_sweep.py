@@ -61,27 +61,14 @@ def main():
     from_nodesets = text.replace(SOLVER, SOLVER_FROM_NODESETS)
 
     # CODE 0 OPERATING POINT
-    head, marker, control = from_nodesets.partition("\n.control\n")
-    if not marker or ".control" in control:
-        raise SystemExit("dcc_sweep: the deck needs exactly one control block")
-    node_file = bench.run_dir / "dcc_sweep_op.ic"
-    node_file.unlink(missing_ok=True)
-    op_log = spice.run(bench.run_dir, "dcc_sweep_op",
-                       f"{head}\n.control\nset num_threads=1\nop\nwrnodev {node_file}\nquit\n.endc\n.end\n")
-    if not node_file.exists():
-        raise SystemExit("dcc_sweep: the operating point run wrote no node voltages")
+    op_log, from_op = spice.own_operating_point(bench.run_dir, "dcc_sweep", from_nodesets)
 
     # SWEEP
     # Where dynamic gmin stepping fails (ff), every code's operating point starts true gmin stepping over
     # from the first guess. From .nodeset lines of the code 0 operating point the direct attempt converged
     # at 97 of the 128 codes instead. At tt and ss dynamic gmin stepping converges, and there the nodesets
     # saved 1% of the CPU time but moved the duty of code 14 at ss by 0.005%, so the deck runs as it stands.
-    if DYNAMIC_GMIN_FAILED in op_log:
-        starts = bench.run_dir / "dcc_sweep_nodeset.spice"
-        starts.write_text(spice.nodesets(node_file.read_text()))
-        log = spice.run(bench.run_dir, "dcc_sweep", f"{head}\n.include {starts}{marker}{control}")
-    else:
-        log = spice.run(bench.run_dir, "dcc_sweep", text)
+    log = spice.run(bench.run_dir, "dcc_sweep", from_op if DYNAMIC_GMIN_FAILED in op_log else text)
 
     for line in code_lines(log) + figure_lines(log):
         print(line)

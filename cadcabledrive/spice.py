@@ -76,21 +76,28 @@ def nodesets(ic_text, skip=()):
     return "\n".join(lines) + "\n"
 
 
-def run_from_operating_point(run_dir, name, deck_text, skip=(), timeout_s=3600):
-    """Runs a deck whose control block solves many DC points from .nodeset lines of the circuit's own
-    operating point, which a first run of the same netlist finds."""
+def own_operating_point(run_dir, name, deck_text, skip=(), timeout_s=3600):
+    """Solves the netlist of a deck with one control block once with op, and returns that run's log and
+    the deck with .nodeset lines of the node voltages it found."""
     head, marker, control = deck_text.partition("\n.control\n")
     if not marker or ".control" in control:
         raise SpiceError(f"{name}: the deck needs exactly one control block")
     ic_file = Path(run_dir) / f"{name}_op.ic"
     ic_file.unlink(missing_ok=True)
-    run(run_dir, f"{name}_op", f"{head}\n.control\nset num_threads=1\nop\nwrnodev {ic_file}\nquit\n.endc\n.end\n",
-        timeout_s)
+    log = run(run_dir, f"{name}_op", f"{head}\n.control\nset num_threads=1\nop\nwrnodev {ic_file}\nquit\n.endc\n.end\n",
+              timeout_s)
     if not ic_file.exists():
         raise SpiceError(f"{name}: the operating point run wrote no node voltages")
     starts = Path(run_dir) / f"{name}_nodeset.spice"
     starts.write_text(nodesets(ic_file.read_text(), skip))
-    return run(run_dir, name, f"{head}\n.include {starts}{marker}{control}", timeout_s)
+    return log, f"{head}\n.include {starts}{marker}{control}"
+
+
+def run_from_operating_point(run_dir, name, deck_text, skip=(), timeout_s=3600):
+    """Runs a deck whose control block solves many DC points from .nodeset lines of the circuit's own
+    operating point, which a first run of the same netlist finds."""
+    _, started = own_operating_point(run_dir, name, deck_text, skip, timeout_s)
+    return run(run_dir, name, started, timeout_s)
 
 
 def echoed(text, tag, fields):
